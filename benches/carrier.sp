@@ -31,10 +31,6 @@ cload    rx_out  0  50f
 .control
 set num_threads=1
 
-* where Newton fails, a 300 us transient with a 20 us supply ramp lets the
-* servo settle
-optran 1 1 1 100n 300u 20u
-
 op
 let ramm = v(replica) / (ipa_ma * 1e-3)
 let step_a = step_mv * 1e-3 / ramm
@@ -47,8 +43,13 @@ alter vscale dc = step_a
 let step_applied_mv = step_a * ramm * 1e3
 print ramm step_applied_mv
 
-save v(rx_out)
+save v(rx_out) v(xdut.bq_p) v(xdut.bq_n)
 tran 0.5n 28.2u 0 0.5n
+let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
+meas tran v_bq_start find v_bq at=0
+meas tran v_bq_end avg v_bq from=1u to=1.2u
+let op_drift_mv = abs(v_bq_end - v_bq_start) * 1e3
+print op_drift_mv
 if $?ammeter_ok
   wrdata rx_out.txt v(rx_out)
 end

@@ -35,9 +35,6 @@ iz_cmfb2 0 b_cmfb2 dc 0 ac 0
 .control
 set num_threads=1
 
-* where Newton fails, a 300 us transient with a 20 us supply ramp lets the
-* servo settle
-optran 1 1 1 100n 300u 20u
 op
 foreach loop sense servo cmfb1 cmfb2
   alter vz_$loop acmag = 1
@@ -49,5 +46,13 @@ foreach loop sense servo cmfb1 cmfb2
   wrdata ti_$loop i(vz_$loop)
   alter iz_$loop acmag = 0
 end
+* the point must be a DC solution: V_bq holds over a 5 us transient from it
+save v(bq_p) v(bq_n)
+tran 10n 5u
+let v_bq = v(bq_p) - v(bq_n)
+meas tran v_bq_start find v_bq at=0
+meas tran v_bq_end avg v_bq from=4u to=5u
+let op_drift_mv = abs(v_bq_end - v_bq_start) * 1e3
+print op_drift_mv
 .endc
 .end

@@ -28,9 +28,6 @@ cload    rx_out   0  50f
 .control
 set num_threads=1
 
-* where Newton fails, a 300 us transient with a 20 us supply ramp lets the
-* servo settle
-optran 1 1 1 100n 300u 20u
 op
 let v_bq = v(bq_p) - v(bq_n)
 let ramm = v(amm_p) / i(vammeter)

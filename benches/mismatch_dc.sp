@@ -25,9 +25,6 @@ cload    rx_out   0  50f
 .control
 set num_threads=1
 
-* where Newton fails, a 300 us transient with a 20 us supply ramp lets the
-* servo settle
-optran 1 1 1 100n 300u 20u
 * V_bq from the transient's own operating point, so the op is solved once
 save v(rx_out) v(slicer_p) v(bq_p) v(bq_n)
 tran 25n 25u 0 25n

@@ -18,9 +18,6 @@ cload    rx_out  0  50f
 .control
 set num_threads=1
 
-* where Newton fails, a 300 us transient with a 20 us supply ramp lets the
-* servo settle
-optran 1 1 1 100n 300u 20u
 op
 let ramm = v(amm_p) / i(vammeter)
 print ramm
@@ -34,5 +31,13 @@ if op1.ramm > 0.5 and op1.ramm < 2
 else
   echo noise.sp: the ammeter reads $&op1.ramm ohm, no figure
 end
+* the point must be a DC solution: V_bq holds over a 5 us transient from it
+save v(xdut.bq_p) v(xdut.bq_n)
+tran 10n 5u
+let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
+meas tran v_bq_start find v_bq at=0
+meas tran v_bq_end avg v_bq from=4u to=5u
+let op_drift_mv = abs(v_bq_end - v_bq_start) * 1e3
+print op_drift_mv
 .endc
 .end

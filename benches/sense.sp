@@ -28,10 +28,6 @@ iz_sense 0 b_sense dc 0 ac 0
 .control
 set num_threads=1
 
-* where Newton fails, a 300 us transient with a 20 us supply ramp lets the
-* servo settle
-optran 1 1 1 100n 300u 20u
-
 * transresistance: current sunk from the tap raises the output
 op
 let out_0 = v(a_sense)

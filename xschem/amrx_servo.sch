@@ -96,28 +96,30 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M1 l=4u w=20u ng=2 m=1 model=s
 C {lab_pin.sym} 920 -730 0 1 {name=l51 lab=s1}
 C {lab_pin.sym} 880 -700 0 0 {name=l52 lab=inp}
 C {lab_pin.sym} 920 -670 0 1 {name=l53 lab=a1}
-C {lab_pin.sym} 920 -700 0 1 {name=l54 lab=t}
+C {lab_pin.sym} 920 -700 0 1 {name=l54 lab=s1}
 T {W=20u L=4u  80 um2 for 0.35 mV pair mismatch, weak inversion} 1080 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -500 0 0 {name=M2 l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 1 {name=l55 lab=s2}
 C {lab_pin.sym} 880 -500 0 0 {name=l56 lab=inn}
 C {lab_pin.sym} 920 -470 0 1 {name=l57 lab=a2}
-C {lab_pin.sym} 920 -500 0 1 {name=l58 lab=t}
+C {lab_pin.sym} 920 -500 0 1 {name=l58 lab=s2}
 T {W=20u L=4u  matched to M1} 1080 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R1 w=0.5e-6 l=330e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -330 0 1 {name=l59 lab=t}
+C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R1 w=0.5e-6 l=660e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -330 0 1 {name=l59 lab=s2}
 C {lab_pin.sym} 900 -270 0 1 {name=l60 lab=s1}
-T {W=0.5u L=330u  half of the degeneration, sets gm_in with M1} 1080 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -100 0 0 {name=R2 w=0.5e-6 l=330e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -130 0 1 {name=l61 lab=t}
-C {lab_pin.sym} 900 -70 0 1 {name=l62 lab=s2}
-T {W=0.5u L=330u  matched to R1} 1080 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=M3 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W=0.5u L=660u  source to source, sets gm_in with M1 and M2} 1080 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M3B l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 880 -100 0 0 {name=l62 lab=pt}
+C {lab_pin.sym} 920 -70 0 1 {name=ltail1 lab=s2}
+C {lab_pin.sym} 920 -100 0 1 {name=ltail2 lab=vdd}
+T {W=1u L=8u  matched to M3, 8 um2 keeps the tail mismatch offset near 0.3 mV} 1080 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 880 100 0 0 {name=l64 lab=pt}
-C {lab_pin.sym} 920 130 0 1 {name=l65 lab=t}
+C {lab_pin.sym} 920 130 0 1 {name=l65 lab=s1}
 C {lab_pin.sym} 920 100 0 1 {name=l66 lab=vdd}
-T {W=0.5u L=2u  tail, set by the common-mode loop} 1080 90 0 0 0.2 0.2 {}
+T {W=1u L=8u  half tail, one a side, so Newton finds the point at slow} 1080 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M4 l=60u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l67 lab=a1}
 C {lab_pin.sym} 880 300 0 0 {name=l68 lab=nl}
