@@ -9,6 +9,10 @@ import subprocess
 import sys
 
 SEEDS_PER_SAMPLE = 20
+LEAD_NS = 3000.0
+BITS = 127
+BIT_NS = 500.0
+LATENCY_NS = 100.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROOT = os.getcwd()
 
@@ -58,21 +62,100 @@ def figures(text, names):
     return found
 
 
-def run_deck(deck, folder, header, cells):
+def nodeset(path):
+    """.nodeset lines for every circuit node of a wrdata dump of an op."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"no operating point dump: {error}")
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise BenchError(f"{path}: expected a header and one row of equal length")
+    lines = []
+    for name, value in zip(*rows):
+        if "#" in name or "(" in name or name.startswith("n."):
+            continue
+        try:
+            lines.append(f".nodeset v({name})={float(value):.9g}")
+        except ValueError:
+            raise BenchError(f"{path}: {name} = {value} is no number")
+    if not lines:
+        raise BenchError(f"{path}: no circuit node")
+    return "\n".join(lines) + "\n"
+
+
+def sampling_instants(lead_ns, bits, latency_ns=LATENCY_NS):
+    """The decoder's instants: the centre of every half bit plus its latency."""
+    return [(lead_ns + half * BIT_NS / 2 + BIT_NS / 4 + latency_ns) * 1e-9 for half in range(2 * bits)]
+
+
+def record(path):
+    """Columns of a wrdata file with one scale and a header line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"no record: {error}")
+    if len(lines) < 3:
+        raise BenchError(f"{path}: too short")
+    width = len(lines[0])
+    try:
+        rows = [[float(value) for value in line] for line in lines[1:] if len(line) == width]
+    except ValueError:
+        raise BenchError(f"{path}: unparsed line")
+    if len(rows) != len(lines) - 1 or any(value != value for row in rows for value in row):
+        raise BenchError(f"{path}: garbled line")
+    return list(zip(*rows))
+
+
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"record from {times[0]:.4g} s to {times[-1]:.4g} s misses {time:.4g} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (time - times[low]) / span
+
+
+def decision_margin(times, level, pattern, v_bq, distance, instants):
+    """Smallest level of the data at the slicer input over the instants, on the
+    side that the transmitted half bit asks for and measured from V_bq, less
+    the trip distance. Miller decoding ignores the chain's sign, so the sign is
+    the one that most samples agree with."""
+    signed = []
+    for time in instants:
+        side = 1.0 if value_at(times, pattern, time) > 0.5 else -1.0
+        signed.append(side * (value_at(times, level, time) - v_bq))
+    total = sum(signed)
+    if total == 0:
+        raise BenchError("the record holds no data pattern")
+    polarity = 1.0 if total > 0 else -1.0
+    return min(polarity * value for value in signed) - distance
+
+
+def run_deck(deck, folder, header, cells, points=""):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, deck)) as handle:
         text = handle.read().replace("$ROOT", ROOT)
-    with open(os.path.join(folder, "header.spice"), "w") as handle:
-        handle.write(header)
-    with open(os.path.join(folder, "cells.spice"), "w") as handle:
-        handle.write(cells + "\n")
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
+    files = {"header.spice": header, "cells.spice": cells + "\n", "nodeset.inc": points, "run.sp": text}
+    for name, content in files.items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(content)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        handle.write(output)
+    if result.returncode != 0 or "Error" in output:
         raise BenchError(f"ngspice failed in {folder}, see run.log")
+    if "Transient op" in output:
+        raise BenchError(f"the point in {folder} came from ngspice's transient fallback, see run.log")
     return result.stdout
 
 
@@ -85,34 +168,47 @@ def main():
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = handle.read()
 
-    # rank by the DC deck
+    # rank by the DC decks; each seed's op starts from the seed before
     results = {}
+    points = {}
+    previous = ""
     for seed in seeds_for(sample_seed):
-        output = run_deck("benches/mismatch_dc.sp", os.path.join(directory, f"seed_{seed}"),
-                          reseeded(header, seed), cells)
-        found = figures(output, ("v_bq", "probe_up", "probe_down"))
-        results[seed] = (found["v_bq"], found["probe_up"], found["probe_down"])
-        print(f"seed {seed}: v_bq = {found['v_bq'] * 1e3:.3f} mV, "
-              f"distance {trip_distance(*results[seed]) * 1e3:.3f} mV")
+        folder = os.path.join(directory, f"seed_{seed}")
+        seeded = reseeded(header, seed)
+        v_bq = figures(run_deck("benches/mismatch_op.sp", os.path.join(folder, "op"), seeded, cells, previous),
+                       ("v_bq",))["v_bq"]
+        points[seed] = nodeset(os.path.join(folder, "op", "op_nodes.txt"))
+        previous = points[seed]
+        trips = figures(run_deck("benches/mismatch_dc.sp", os.path.join(folder, "dc"), seeded, cells, points[seed]),
+                        ("v_bq", "probe_up", "probe_down"))
+        if abs(trips["v_bq"] - v_bq) > 0.01 * abs(v_bq):
+            raise BenchError(f"seed {seed}: V_bq {v_bq:.6g} V at the point, {trips['v_bq']:.6g} V in the sweep")
+        results[seed] = (v_bq, trips["probe_up"], trips["probe_down"])
+        print(f"seed {seed}: v_bq = {v_bq * 1e3:.3f} mV, up {trips['probe_up'] * 1e3:.3f} mV, "
+              f"down {trips['probe_down'] * 1e3:.3f} mV, distance {trip_distance(*results[seed]) * 1e3:.3f} mV")
     seed = worst_seed(results)
+    distance = trip_distance(*results[seed])
 
     # ber transient at the worst
     folder = os.path.join(directory, f"ber_seed_{seed}")
-    output = run_deck("benches/mismatch_ber.sp", folder, reseeded(header, seed), cells)
+    output = run_deck("benches/mismatch_ber.sp", folder, reseeded(header, seed), cells, points[seed])
     v_bq_tran = figures(output, ("v_bq",))["v_bq"]
     v_bq_dc = results[seed][0]
     if abs(v_bq_tran - v_bq_dc) > 0.01 * abs(v_bq_dc):
         raise BenchError(f"seed {seed}: V_bq {v_bq_dc:.6g} V in the DC deck, {v_bq_tran:.6g} V in the transient")
     decoded = subprocess.run(
         ["vvp", "-n", "build/sim/miller_tb.vvp", f"+samples={folder}/rx_out.txt",
-         f"+vth={vdd / 2:.4f}", "+lead_ns=3000", "+bits=127"],
+         f"+vth={vdd / 2:.4f}", f"+lead_ns={LEAD_NS:.0f}", f"+bits={BITS}"],
         capture_output=True, text=True)
     if decoded.returncode != 0:
         raise BenchError(f"decoder failed: {(decoded.stdout + decoded.stderr).strip()}")
     errors = figures(decoded.stdout, ("bit_errors",))["bit_errors"]
+    times, level, pattern = record(os.path.join(folder, "slicer_in.txt"))
+    margin = decision_margin(times, level, pattern, v_bq_dc, distance, sampling_instants(LEAD_NS, BITS))
 
     print(f"worst_seed = {seed}")
-    print(f"offset_mv = {trip_distance(*results[seed]) * 1e3:.3f}")
+    print(f"offset_mv = {distance * 1e3:.3f}")
+    print(f"margin_mv = {margin * 1e3:.3f}")
     print(f"bit_errors = {int(errors)}")
 
 

@@ -9,6 +9,9 @@
 .include "$ROOT/benches/pa.inc"
 .include "$ROOT/build/stim/ber.inc"
 
+* this seed's own point from mismatch_op.sp
+.include "nodeset.inc"
+
 .param ipa_ma  = 25
 .param step_mv = 0.5
 .csparam step_mv = {step_mv}
@@ -41,10 +44,13 @@ alter vscale dc = step_a
 let step_applied_mv = step_a * ramm * 1e3
 print v_bq ramm step_applied_mv
 
-save v(rx_out)
+save v(rx_out) v(bq_p) v(bq_n) v(pattern)
 tran 0.5n 66.8u 0 0.5n
 if $?ammeter_ok
   wrdata rx_out.txt v(rx_out)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata slicer_in.txt v(bq_p)-v(bq_n) v(pattern)
 end
 .endc
 .end

@@ -1,11 +1,14 @@
 * amrx mismatch dc: slicer trip points against the servo's residual
 * ============================================================================
-* mismatch_dc.sp     one seed: V_bq and the probe at both trips
+* mismatch_dc.sp     one seed: the probe at both trips, by a slow ramp
 * ============================================================================
 
 .include "header.spice"
 .include "cells.spice"
 .include "$ROOT/benches/chain.inc"
+
+* this seed's own point from mismatch_op.sp
+.include "nodeset.inc"
 
 .param ipa_ma = 25
 .csparam trip = {vdd/2}
@@ -15,17 +18,16 @@ vammeter amm_n    0  0
 ipa      0 amm_p     {ipa_ma*1e-3}
 rpa      amm_p    0  1k
 
-* probe in series with the slicer's positive input; down, up, then down at
-* 12 mV/us, where the slicer's 14 ns delay costs 0.2 mV. A DC sweep restarted
-* from +60 mV found no operating point for some seeds.
+* probe in series with the slicer's positive input only, so the servo holds
+* V_bq while it moves: down, up, then down at 4 mV/us, where a 30 ns slicer
+* delay costs 0.12 mV
 xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias amrx_probed
-vprobe   slicer_p bq_p  pwl(0 0 5u -60m 15u 60m 25u -60m)
+vprobe   slicer_p bq_p  pwl(0 0 5u -20m 15u 20m 25u -20m)
 cload    rx_out   0  50f
 
 .control
 set num_threads=1
 
-* V_bq from the transient's own operating point, so the op is solved once
 save v(rx_out) v(slicer_p) v(bq_p) v(bq_n)
 tran 25n 25u 0 25n
 let v_bq = v(bq_p)[0] - v(bq_n)[0]

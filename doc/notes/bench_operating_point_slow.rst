@@ -1,14 +1,31 @@
 Operating point of the chain at the slow corner
 ===============================================
 
-At ss, 1.08 V and -20 C Newton iteration, gmin stepping and source stepping all
-fail on the whole chain, and ngspice's transient fallback decides the
-operating point. With a 300 us fallback and no supply ramp the ac bench
-converged at slow but the ber bench stopped on a too-small time step. With a
-20 us supply ramp added the ber, step and carrier benches converge at slow,
-but the ac bench at 25 and 35 mA and the noise bench at -20 C stop on a
-too-small time step, and two mismatch seeds at tt start from a wrong
-servo state (seed 1: V_bq of 85 mV) or find no slicer trip (seed 3). The rows
-these runs feed are open in signoff/pending. The cause is not found yet; the
-servo's clamp and boost paths, which add near-discontinuous current branches,
-are the first suspects.
+At ss, 1.08 V and -20 C Newton iteration, gmin stepping and source stepping
+all failed on the whole chain, and ngspice's transient fallback decided the
+point or stopped on a too-small time step. A 300 us transient of the chain
+with a 20 us supply ramp settled at V_bq = -0.4 mV, so a DC solution existed,
+and Newton converged at once from that transient's last point given as a full
+.nodeset. Nodesets on the signal nodes or on the servo's integrating nodes
+alone did not help.
+
+Replacing the rppd resistors of one block at a time by ideal resistors found
+the cause. With the servo's two 330 um input degeneration resistors ideal,
+plain Newton converged, and with those of any other block it did not. The two
+resistors ran from a common tail node, which also carried the input pair's
+bulks, to each source, and only 80 nA flowed in each. Newton's first steps
+drive that tail far from its rails, and the kit's r3_cmc resistor leaves its
+valid range there (the run logs show its vmax warnings and singular matrices
+at its inner nodes).
+
+The servo's input pair is now degenerated source to source by one 660 um
+rppd, with a tail device on each side and each bulk on its own source. The
+differential degeneration is unchanged. The tail devices are 1 um x 8 um, so
+their mismatch adds about 0.3 mV (one sigma) of input offset. With it every
+chain bench converges at tt, slow and fast without the transient fallback
+(dynamic gmin or source stepping at most), and the benches no longer set
+optran. Each chain bench prints op_drift_mv, the change of V_bq over a short
+transient started from its point, and the project's rows hold it below 1 mV.
+
+The crossing ff, -20 C, 1.32 V with bcs passives at 35 mA still needs the
+transient fallback in a plain operating point; doc/crossings.rst records it.
