@@ -16,7 +16,7 @@ rpa      amm_p    0  1k
 xammeter amm_p amm_n 0 rsil w=20u l=1.57u b=0 m=1
 xbias    vdd 0 vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias
 xsense   vdd 0 ib_sense amm_p amm_n tap b_sense a_sense amrx_sense
-xbiquad  vdd 0 ib_biquad vcm b_sense vcm bq_p bq_n amrx_biquad
+xbiquad  vdd 0 ib_biquad vcm b_sense vcm bq_p bq_n 0 vdd amrx_biquad
 xslicer  vdd 0 ib_slicer bq_p bq_n rx_out amrx_slicer
 cload    rx_out   0  50f
 

@@ -13,8 +13,8 @@ xbias     vdd vss vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias
 * sense amplifier, output and feedback string joined here
 xsense    vdd vss ib_sense amm_p amm_n tap sense_out sense_out amrx_sense
 
-* lowpass against vcm
-xbiquad   vdd vss ib_biquad vcm sense_out vcm bq_p bq_n amrx_biquad
+* lowpass against vcm, fc trim held at code 01
+xbiquad   vdd vss ib_biquad vcm sense_out vcm bq_p bq_n vss vdd amrx_biquad
 
 * DC servo into the feedback tap
 xservo    vdd vss ib_servo vcm bq_p bq_n tap amrx_servo
