@@ -10,6 +10,8 @@ export PDK PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 IVERILOG := iverilog -g2012 -Wall
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 LEAVES   := amrx_sense amrx_gm amrx_cmfb amrx_servo amrx_slicer amrx_bias
 CELLS    := amrx_sense amrx_biquad amrx_servo amrx_slicer amrx_bias
@@ -18,10 +20,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 OPENED   := build/bench/biquad_open.inc
 STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
+LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists sim test unit signoff clean
-all: netlists $(OPENED) $(STIMULI) $(DECODER)
+.PHONY: all netlists layout sim test unit signoff clean
+all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
+layout: $(LAYOUT)
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -50,8 +54,20 @@ build/bench/biquad_open.inc: build/netlist/amrx_biquad.spice | build/bench
 	test $$(grep -c 'a_cmfb1 \+amrx_cmfb$$' $@) -eq 1 && test $$(grep -c 'a_cmfb2 \+amrx_cmfb$$' $@) -eq 1 \
 	    || { echo "$@: CMFB outputs not found" >&2; rm -f $@; exit 1; }
 
-build/xschem build/netlist build/stim build/sim build/bench:
+build/xschem build/netlist build/stim build/sim build/bench build/layout:
 	mkdir -p $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# magic reads no console input here, so a script error ends the run
+$(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amrx_biquad.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # ----------------------------------------------------------------------------
 # Stimuli and decoder

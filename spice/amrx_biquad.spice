@@ -65,16 +65,18 @@ XC2n3  outn b2n3 cap_cmim  w=7e-6 l=7e-6 m=4
 * thermometer decode of fc_trim1, fc_trim0
 * Segment 1 is in for codes 00 to 10, segment 2 for 00 and 01, segment 3 for
 * 00 alone, so the capacitance falls by one segment for each code step.
-XD1a   en1  fc_trim1 vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XD1b   en1  fc_trim0 vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XD1c   en1  fc_trim1 d1   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XD1d   d1   fc_trim0 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XD2a   en2  fc_trim1 vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XD2b   en2  fc_trim1 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XD3a   d3   fc_trim1 vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XD3b   en3  fc_trim0 d3   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 m=1
-XD3c   en3  fc_trim1 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XD3d   en3  fc_trim0 vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* Every gate device is 2u/0.13u like the switches: speed is of no concern,
+* and the width leaves room for separate drain and source straps.
+XD1a   en1  fc_trim1 vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XD1b   en1  fc_trim0 vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XD1c   en1  fc_trim1 d1   vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XD1d   d1   fc_trim0 vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XD2a   en2  fc_trim1 vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XD2b   en2  fc_trim1 vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XD3a   d3   fc_trim1 vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XD3b   en3  fc_trim0 d3   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XD3c   en3  fc_trim1 vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XD3d   en3  fc_trim0 vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * segment switches, 2u/0.13u: under 0.5 kohm at slow, so the segment's own
 * pole stays above 1 GHz
@@ -90,20 +92,5 @@ XS2p2  b2p2 en2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XS2n2  b2n2 en2  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XS2p3  b2p3 en3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XS2n3  b2n3 en3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-XCWv1p  v1p  vss  cparasitic  C=20f
-XCWv1n  v1n  vss  cparasitic  C=20f
-XCWoutp outp vss  cparasitic  C=20f
-XCWoutn outn vss  cparasitic  C=20f
-XCWinp  inp  vss  cparasitic  C=10f
-XCWinn  inn  vss  cparasitic  C=10f
-XCWcm1  cm1  vss  cparasitic  C=20f
-XCWcm2  cm2  vss  cparasitic  C=10f
-XCWib   ib   vss  cparasitic  C=20f
-XCWvcm  vcm  vss  cparasitic  C=10f
 
 .ends amrx_biquad

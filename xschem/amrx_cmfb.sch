@@ -30,10 +30,6 @@ C {lab_pin.sym} 1140 -330 0 1 {name=l14 lab=cmc}
 C {lab_pin.sym} 1140 -360 0 1 {name=l15 lab=vdd}
 T {output diode, 20 uA
 mirrors 1:1 into each gm load on cmc} 1230 -385 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1420 -330 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1420 -360 0 1 {name=l16 lab=cmc}
-C {lab_pin.sym} 1420 -300 0 1 {name=l17 lab=vss}
-T {output wire} 1530 -355 0 0 0.2 0.2 {}
 T {----- sense pairs -----} 0 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l18 lab=x}

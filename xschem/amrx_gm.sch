@@ -51,14 +51,6 @@ C {lab_pin.sym} 300 -30 0 1 {name=l25 lab=s1}
 C {lab_pin.sym} 300 30 0 1 {name=l26 lab=s2}
 T {degeneration, 14.5 kOhm
 with 2/gm it sets Gm to 48 uS} 410 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 60 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 30 0 1 {name=l27 lab=s1}
-C {lab_pin.sym} 100 90 0 1 {name=l28 lab=vss}
-T {resistor wire} 210 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 60 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 660 30 0 1 {name=l29 lab=s2}
-C {lab_pin.sym} 660 90 0 1 {name=l30 lab=vss}
-T {resistor wire} 770 35 0 0 0.2 0.2 {}
 T {----- tails -----} 0 130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l31 lab=s1}
