@@ -104,7 +104,7 @@ def main(arguments):
     for argument in arguments:
         name, separator, paths = argument.partition("=")
         voltage_path, colon, current_path = paths.partition(":")
-        if not separator or not name or not colon or not voltage_path or not current_path:
+        if not separator or not colon or not voltage_path or not current_path:
             raise RecordError(f"argument {argument!r} is not NAME=VOLTAGE_RECORD:CURRENT_RECORD")
         try:
             points = combined(read_record(voltage_path, 2), read_record(current_path, 1))
@@ -116,9 +116,11 @@ def main(arguments):
         worst[name] = figures
     if not worst:
         raise RecordError("no record given")
+    # an empty NAME prints the bare figures, for a bench of one kind of loop
     for name, (margin, gain) in worst.items():
-        print(f"pm_{name}_deg = {margin:.2f}")
-        print(f"lf_gain_{name}_db = {gain:.2f}")
+        infix = f"_{name}" if name else ""
+        print(f"pm{infix}_deg = {margin:.2f}")
+        print(f"lf_gain{infix}_db = {gain:.2f}")
 
 
 if __name__ == "__main__":
