@@ -495,6 +495,15 @@ foreach net $ports {
     incr index
 }
 
+# inner nets the benches probe or break, named in the top cell so that their
+# names hold even where the layout no longer matches the schematic
+foreach net {v1p v1n cm1 cm2} {
+    set y [lindex [lsort -real $riser_taps($net)] 0]
+    box [q [expr {$riser($net) - 0.15}]]um [q [expr {$y - 0.4}]]um \
+        [q [expr {$riser($net) + 0.15}]]um [q [expr {$y - 0.1}]]um
+    label $net c metal4
+}
+
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
