@@ -17,7 +17,7 @@ PA's DC current, so the chain recovers from carrier-on and from load steps in mi
 | Block | Source | Function |
 |---|---|---|
 | amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 20 set by rppd Rf/Rg, servo tap three quarters up Rf |
-| amrx_biquad | spice/amrx_biquad.spice | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator |
+| amrx_biquad | spice/amrx_biquad.spice, layout/amrx_biquad.tcl | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator, fc trim by switched capacitor segments; drawn in Magic (doc/amrx_biquad_layout.png) |
 | amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on 20 pF cap_cmim, class-AB V-to-I output into the Rf tap, slew boost by a hard dead zone |
 | amrx_slicer | xschem/amrx_slicer.sch | preamplifier with positive-feedback hysteresis and a CMOS output |
 | amrx_bias | xschem/amrx_bias.sch | constant-gm core with start-up, cascoded current outputs, filtered vdd/2 |
@@ -83,6 +83,7 @@ met yet and parts that are not built yet are listed in signoff/pending, which `m
 |---|---|
 | xschem/ | leaf cells as xschem schematics, the reason for each size beside the device |
 | spice/ | the biquad and the top level as hand-written SPICE |
+| layout/ | the Magic script of the biquad core and its GDS fix-up; `make layout` writes build/layout/amrx_biquad.gds |
 | benches/ | ngspice decks of every bench and their post scripts |
 | rtl/ | PRBS-7 source, Miller coder and the decoder miller_check (SystemVerilog) |
 | tb/ | Icarus benches that write the stimulus and decode a sampled rx_out |
