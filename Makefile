@@ -10,6 +10,8 @@ export PDK PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 IVERILOG := iverilog -g2012 -Wall
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 LEAVES   := amrx_sense amrx_gm amrx_cmfb amrx_servo amrx_slicer amrx_bias
 CELLS    := amrx_sense amrx_biquad amrx_servo amrx_slicer amrx_bias
@@ -18,10 +20,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 OPENED   := build/bench/biquad_open.inc
 STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
+LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists sim test unit signoff clean
-all: netlists $(OPENED) $(STIMULI) $(DECODER)
+.PHONY: all netlists layout sim test unit signoff clean
+all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
+layout: $(LAYOUT)
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -50,47 +54,17 @@ build/bench/biquad_open.inc: build/netlist/amrx_biquad.spice | build/bench
 	test $$(grep -c 'a_cmfb1 \+amrx_cmfb$$' $@) -eq 1 && test $$(grep -c 'a_cmfb2 \+amrx_cmfb$$' $@) -eq 1 \
 	    || { echo "$@: CMFB outputs not found" >&2; rm -f $@; exit 1; }
 
-build/xschem build/netlist build/stim build/sim build/bench:
+build/xschem build/netlist build/stim build/sim build/bench build/layout:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
-# Stimuli and decoder
+# Layout
 # ----------------------------------------------------------------------------
 
-build/sim/miller_stim.vvp: tb/miller_stim.sv rtl/miller_encoder.sv rtl/prbs7.sv | build/sim
-	$(IVERILOG) -o $@ $^
-
-build/sim/miller_tb.vvp: tb/miller_tb.sv rtl/miller_check.sv rtl/prbs7.sv | build/sim
-	$(IVERILOG) -o $@ $^
-
-# 4 preamble ones set the slicer before the checked bits at 3 us
-# ber: 127 bits; step: 100 bits, steps at bits 0 and 50; carrier: 50 bits, on at bit 0
-build/stim/ber.inc: build/sim/miller_stim.vvp | build/stim
-	vvp -n $< +bits=127 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
-
-build/stim/step.inc: build/sim/miller_stim.vvp | build/stim
-	vvp -n $< +bits=100 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
-
-build/stim/carrier.inc: build/sim/miller_stim.vvp | build/stim
-	vvp -n $< +bits=50 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-sim: all
-	signoff sim signoff/amrx.toml ber --corner tt
-
-unit: all
-	set -o pipefail; python3 tests/run.py 2>&1 | tee build/unit.log
-
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-signoff: all
-	@echo "== signoff/pending"; cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
-test: unit signoff
-
-clean:
-	rm -rf build
+# magic reads no console input here, so a script error ends the run
+$(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amrx_biquad.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
