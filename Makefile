@@ -58,6 +58,27 @@ build/xschem build/netlist build/stim build/sim build/bench build/layout:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# Stimuli and decoder
+# ----------------------------------------------------------------------------
+
+build/sim/miller_stim.vvp: tb/miller_stim.sv rtl/miller_encoder.sv rtl/prbs7.sv | build/sim
+	$(IVERILOG) -o $@ $^
+
+build/sim/miller_tb.vvp: tb/miller_tb.sv rtl/miller_check.sv rtl/prbs7.sv | build/sim
+	$(IVERILOG) -o $@ $^
+
+# 4 preamble ones set the slicer before the checked bits at 3 us
+# ber: 127 bits; step: 100 bits, steps at bits 0 and 50; carrier: 50 bits, on at bit 0
+build/stim/ber.inc: build/sim/miller_stim.vvp | build/stim
+	vvp -n $< +bits=127 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
+
+build/stim/step.inc: build/sim/miller_stim.vvp | build/stim
+	vvp -n $< +bits=100 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
+
+build/stim/carrier.inc: build/sim/miller_stim.vvp | build/stim
+	vvp -n $< +bits=50 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -68,3 +89,24 @@ $(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/amrx.toml ber --corner tt
+
+unit: all
+	set -o pipefail; python3 tests/run.py 2>&1 | tee build/unit.log
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@echo "== signoff/pending"; cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf build
