@@ -22,7 +22,7 @@ STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists layout sim test unit signoff clean
+.PHONY: all netlists layout sim test unit signoff crossings clean
 all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
@@ -54,7 +54,7 @@ build/bench/biquad_open.inc: build/netlist/amrx_biquad.spice | build/bench
 	test $$(grep -c 'a_cmfb1 \+amrx_cmfb$$' $@) -eq 1 && test $$(grep -c 'a_cmfb2 \+amrx_cmfb$$' $@) -eq 1 \
 	    || { echo "$@: CMFB outputs not found" >&2; rm -f $@; exit 1; }
 
-build/xschem build/netlist build/stim build/sim build/bench build/layout:
+build/xschem build/netlist build/stim build/sim build/bench build/layout build/crossings:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
@@ -107,6 +107,16 @@ signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
+
+# once, outside CI: every corner of the crossings configuration, the three
+# of CI included; the logs are read into doc/crossings.rst
+CROSSING_BENCHES := ac sense loops startup
+
+crossings: all | build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/amrx_crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
+	    echo "$$bench: exit $$?"; tail -n 12 build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build
