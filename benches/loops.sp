@@ -6,6 +6,7 @@
 .include "$ROOT/build/bench/biquad_open.inc"
 
 .param ipa_ma = 25
+.param gain_code = 1
 
 vdd      vdd      0  {vdd}
 vammeter amm_n    0  0
@@ -16,11 +17,15 @@ rpa      amm_p    0  1k
 * sense break sits at the amplifier pin, so the servo path returns through it
 xammeter amm_p amm_n 0 rsil w=20u l=1.57u b=0 m=1
 xbias    vdd 0 vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias
-xsense   vdd 0 ib_sense amm_p amm_n b_servo b_sense a_sense amrx_sense
+xsense   vdd 0 ib_sense amm_p amm_n b_servo b_sense a_sense gain_trim1 gain_trim0 amrx_sense
 xbiquad  vdd 0 ib_biquad vcm b_sense vcm bq_p bq_n a_cmfb1 b_cmfb1 a_cmfb2 b_cmfb2 amrx_biquad_open
 xservo   vdd 0 ib_servo vcm bq_p bq_n a_servo amrx_servo
 xslicer  vdd 0 ib_slicer bq_p bq_n rx_out amrx_slicer
 cload    rx_out   0  50f
+
+* gain code on the trim pins, 1 = vdd
+vtrim1   gain_trim1 0  {vdd*floor(gain_code/2)}
+vtrim0   gain_trim0 0  {vdd*(gain_code - 2*floor(gain_code/2))}
 
 * 0 V breaks, injection sources idle
 vz_sense b_sense a_sense dc 0 ac 0

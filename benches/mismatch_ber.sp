@@ -21,7 +21,7 @@ vripple  ripple   0  1
 vscale   scale    0  0.5m
 xpa      amm_p 0 level pattern scale ripple pa
 
-xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias amrx_probed
+xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias 0 vdd amrx_probed
 vprobe   slicer_p bq_p  0
 cload    rx_out   0  50f
 

@@ -18,7 +18,7 @@ rpa      amm_p    0  1k
 * probe in series with the slicer's positive input; down, up, then down at
 * 12 mV/us, where the slicer's 14 ns delay costs 0.2 mV. A DC sweep restarted
 * from +60 mV found no operating point for some seeds.
-xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias amrx_probed
+xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias 0 vdd amrx_probed
 vprobe   slicer_p bq_p  pwl(0 0 5u -60m 15u 60m 25u -60m)
 cload    rx_out   0  50f
 

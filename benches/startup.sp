@@ -15,7 +15,7 @@ ipa      0 amm_p     {ipa_ma*1e-3}
 rpa      amm_p    0  1k
 
 * probe in the sense amplifier's reference current
-xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n bq_p ib_bias ib_sense amrx_probed
+xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n bq_p ib_bias ib_sense 0 vdd amrx_probed
 vbias    ib_bias  ib_sense  0
 cload    rx_out   0  50f
 

@@ -10,8 +10,8 @@ xammeter  amm_p amm_n vss rsil w=20u l=1.57u b=0 m=1
 * bias and mid-rail reference
 xbias     vdd vss vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias
 
-* sense amplifier, output and feedback string joined here
-xsense    vdd vss ib_sense amm_p amm_n tap sense_out sense_out amrx_sense
+* sense amplifier, output and feedback string joined here; gain code 01
+xsense    vdd vss ib_sense amm_p amm_n tap sense_out sense_out vss vdd amrx_sense
 
 * lowpass against vcm
 xbiquad   vdd vss ib_biquad vcm sense_out vcm bq_p bq_n amrx_biquad

@@ -6,12 +6,14 @@ S {}
 E {}
 T {====================================================
 amrx_sense.sch
-Ammeter sense amplifier, gain 20
+Ammeter sense amplifier, trimmed gain 14 to 40
 ====================================================} -700 -1800 0 0 0.35 0.35 {}
 T {----- bias -----} -100 -1340 0 0 0.3 0.3 {}
 T {----- folded-cascode input stage -----} 2100 -1340 0 0 0.3 0.3 {}
 T {----- class-AB output stage -----} 3700 -1340 0 0 0.3 0.3 {}
 T {----- feedback string, 250 ohm units -----} 4500 -1340 0 0 0.3 0.3 {}
+T {----- gain select -----} 6600 -1340 0 0 0.3 0.3 {}
+T {----- code decoder -----} 7500 -1340 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -1600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -1570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -1540 0 0 {name=p3 lab=ib}
@@ -20,6 +22,8 @@ C {ipin.sym} -600 -1480 0 0 {name=p5 lab=amm_n}
 C {iopin.sym} -600 -1450 0 0 {name=p6 lab=tap}
 C {iopin.sym} -600 -1420 0 0 {name=p7 lab=fb}
 C {opin.sym} -600 -1390 0 0 {name=p8 lab=out}
+C {ipin.sym} -600 -1360 0 0 {name=p8a lab=gain_trim1}
+C {ipin.sym} -600 -1330 0 0 {name=p8b lab=gain_trim0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1100 0 0 {name=MB2 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -1070 20 -1030 {lab=vbp}
 C {lab_pin.sym} 20 -1030 0 1 {name=p9 lab=vbp}
@@ -371,18 +375,6 @@ C {lab_pin.sym} 4600 -1060 0 1 {name=p145 lab=fb,rf2[17:0]}
 N 4600 -970 4600 -940 {lab=rf2[17:0],tap}
 C {lab_pin.sym} 4600 -940 0 1 {name=p146 lab=rf2[17:0],tap}
 T {Rf2, 19 units} 4800 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4600 -750 0 0 {name=RF1[56:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 4600 -780 4600 -810 {lab=tap,rf1[55:0]}
-C {lab_pin.sym} 4600 -810 0 1 {name=p147 lab=tap,rf1[55:0]}
-N 4600 -720 4600 -690 {lab=rf1[55:0],inn}
-C {lab_pin.sym} 4600 -690 0 1 {name=p148 lab=rf1[55:0],inn}
-T {Rf1, 57 units, tap three quarters up Rf} 4800 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4600 -500 0 0 {name=RG[3:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 4600 -530 4600 -560 {lab=inn,rg[2:0]}
-C {lab_pin.sym} 4600 -560 0 1 {name=p149 lab=inn,rg[2:0]}
-N 4600 -470 4600 -440 {lab=rg[2:0],amm_n}
-C {lab_pin.sym} 4600 -440 0 1 {name=p150 lab=rg[2:0],amm_n}
-T {Rg, 4 units (1 kohm)} 4800 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4600 -250 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
 N 4600 -280 4600 -310 {lab=out}
 C {lab_pin.sym} 4600 -310 0 1 {name=p151 lab=out}
@@ -401,3 +393,319 @@ C {lab_pin.sym} 4600 -10 0 1 {name=p155 lab=tap}
 N 4600 80 4600 110 {lab=vss}
 C {lab_pin.sym} 4600 110 0 1 {name=p156 lab=vss}
 T {tap wire} 4800 30 0 0 0.2 0.2 {}
+T {Gain is 80 units over the units below the selected node: 80/(17/3),
+20, 80/(17/6) and 40 for codes 00 to 11. Fractions are units in
+parallel, so every ratio rests on the one 250 ohm unit. The tap stays
+19 units below fb at every code, so Rf2 and the servo corner hold.} 4500 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5000 -750 0 0 {name=RF1[54:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5000 -780 5000 -810 {lab=tap,rf1[53:0]}
+C {lab_pin.sym} 5000 -810 0 1 {name=p157 lab=tap,rf1[53:0]}
+N 5000 -720 5000 -690 {lab=rf1[53:0],g00m}
+C {lab_pin.sym} 5000 -690 0 1 {name=p158 lab=rf1[53:0],g00m}
+T {Rf1, 55 of the 57 units from g01 to the tap} 5200 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5000 -550 0 0 {name=RS5[2:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5000 -580 5000 -610 {lab=g00m}
+C {lab_pin.sym} 5000 -610 0 1 {name=p159 lab=g00m}
+N 5000 -520 5000 -490 {lab=g00}
+C {lab_pin.sym} 5000 -490 0 1 {name=p160 lab=g00}
+T {1/3 unit, three in parallel} 5200 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5000 -350 0 0 {name=RS4A w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5000 -380 5000 -410 {lab=g01m}
+C {lab_pin.sym} 5000 -410 0 1 {name=p161 lab=g01m}
+N 5000 -320 5000 -290 {lab=g00}
+C {lab_pin.sym} 5000 -290 0 1 {name=p162 lab=g00}
+T {with RS4B and RS4C, g01 to g00 is 5/3 unit} 5200 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5000 -150 0 0 {name=RS4B w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5000 -180 5000 -210 {lab=g01m}
+C {lab_pin.sym} 5000 -210 0 1 {name=p163 lab=g01m}
+N 5000 -120 5000 -90 {lab=g01}
+C {lab_pin.sym} 5000 -90 0 1 {name=p164 lab=g01}
+T {with RS4C, 2/3 unit} 5200 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5000 50 0 0 {name=RS4C[1:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5000 20 5000 -10 {lab=g01m,rs4c}
+C {lab_pin.sym} 5000 -10 0 1 {name=p165 lab=g01m,rs4c}
+N 5000 80 5000 110 {lab=rs4c,g01}
+C {lab_pin.sym} 5000 110 0 1 {name=p166 lab=rs4c,g01}
+T {2 units} 5200 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 -1000 0 0 {name=RS3A[1:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5800 -1030 5800 -1060 {lab=g01}
+C {lab_pin.sym} 5800 -1060 0 1 {name=p167 lab=g01}
+N 5800 -970 5800 -940 {lab=g10m}
+C {lab_pin.sym} 5800 -940 0 1 {name=p168 lab=g10m}
+T {1/2 unit, g10 to g01 is 7/6 unit} 6000 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 -800 0 0 {name=RS3B w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5800 -830 5800 -860 {lab=g10m}
+C {lab_pin.sym} 5800 -860 0 1 {name=p169 lab=g10m}
+N 5800 -770 5800 -740 {lab=g10}
+C {lab_pin.sym} 5800 -740 0 1 {name=p170 lab=g10}
+T {with RS3C, 2/3 unit} 6000 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 -600 0 0 {name=RS3C[1:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5800 -630 5800 -660 {lab=g10m,rs3c}
+C {lab_pin.sym} 5800 -660 0 1 {name=p171 lab=g10m,rs3c}
+N 5800 -570 5800 -540 {lab=rs3c,g10}
+C {lab_pin.sym} 5800 -540 0 1 {name=p172 lab=rs3c,g10}
+T {2 units} 6000 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 -400 0 0 {name=RS2A w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5800 -430 5800 -460 {lab=g10}
+C {lab_pin.sym} 5800 -460 0 1 {name=p173 lab=g10}
+N 5800 -370 5800 -340 {lab=g11}
+C {lab_pin.sym} 5800 -340 0 1 {name=p174 lab=g11}
+T {with RS2B, 5/6 unit} 6000 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 -200 0 0 {name=RS2B[4:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5800 -230 5800 -260 {lab=g10,rs2b[3:0]}
+C {lab_pin.sym} 5800 -260 0 1 {name=p175 lab=g10,rs2b[3:0]}
+N 5800 -170 5800 -140 {lab=rs2b[3:0],g11}
+C {lab_pin.sym} 5800 -140 0 1 {name=p176 lab=rs2b[3:0],g11}
+T {5 units} 6000 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5800 0 0 0 {name=RS1[1:0] w=2e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 5800 -30 5800 -60 {lab=g11,rs1}
+C {lab_pin.sym} 5800 -60 0 1 {name=p177 lab=g11,rs1}
+N 5800 30 5800 60 {lab=rs1,amm_n}
+C {lab_pin.sym} 5800 60 0 1 {name=p178 lab=rs1,amm_n}
+T {2 units, amm_n to g11} 6000 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -1000 0 0 {name=MS00 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6720 -1030 6720 -1070 {lab=g00}
+C {lab_pin.sym} 6720 -1070 0 1 {name=p179 lab=g00}
+N 6680 -1000 6640 -1000 {lab=sel00}
+C {lab_pin.sym} 6640 -1000 0 0 {name=p180 lab=sel00}
+N 6720 -970 6720 -930 {lab=inn}
+C {lab_pin.sym} 6720 -930 0 1 {name=p181 lab=inn}
+N 6720 -1000 6810 -1000 {lab=vss}
+C {lab_pin.sym} 6810 -1000 0 1 {name=p182 lab=vss}
+T {2 x 5u/0.13u, 63 to 74 ohm in series with the gate of M2 only} 6870 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -800 0 0 {name=MS01 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6720 -830 6720 -870 {lab=g01}
+C {lab_pin.sym} 6720 -870 0 1 {name=p183 lab=g01}
+N 6680 -800 6640 -800 {lab=sel01}
+C {lab_pin.sym} 6640 -800 0 0 {name=p184 lab=sel01}
+N 6720 -770 6720 -730 {lab=inn}
+C {lab_pin.sym} 6720 -730 0 1 {name=p185 lab=inn}
+N 6720 -800 6810 -800 {lab=vss}
+C {lab_pin.sym} 6810 -800 0 1 {name=p186 lab=vss}
+T {matched to MS00} 6870 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -600 0 0 {name=MS10 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6720 -630 6720 -670 {lab=g10}
+C {lab_pin.sym} 6720 -670 0 1 {name=p187 lab=g10}
+N 6680 -600 6640 -600 {lab=sel10}
+C {lab_pin.sym} 6640 -600 0 0 {name=p188 lab=sel10}
+N 6720 -570 6720 -530 {lab=inn}
+C {lab_pin.sym} 6720 -530 0 1 {name=p189 lab=inn}
+N 6720 -600 6810 -600 {lab=vss}
+C {lab_pin.sym} 6810 -600 0 1 {name=p190 lab=vss}
+T {matched to MS00} 6870 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 -400 0 0 {name=MS11 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6720 -430 6720 -470 {lab=g11}
+C {lab_pin.sym} 6720 -470 0 1 {name=p191 lab=g11}
+N 6680 -400 6640 -400 {lab=sel11}
+C {lab_pin.sym} 6640 -400 0 0 {name=p192 lab=sel11}
+N 6720 -370 6720 -330 {lab=inn}
+C {lab_pin.sym} 6720 -330 0 1 {name=p193 lab=inn}
+N 6720 -400 6810 -400 {lab=vss}
+C {lab_pin.sym} 6810 -400 0 1 {name=p194 lab=vss}
+T {matched to MS00} 6870 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6700 -150 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
+N 6700 -180 6700 -210 {lab=inn}
+C {lab_pin.sym} 6700 -210 0 1 {name=p195 lab=inn}
+N 6700 -120 6700 -90 {lab=vss}
+C {lab_pin.sym} 6700 -90 0 1 {name=p196 lab=vss}
+T {inn wire through the switch bank} 6900 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 -1000 0 0 {name=MD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 7620 -1030 7620 -1070 {lab=vdd}
+C {lab_pin.sym} 7620 -1070 0 1 {name=p197 lab=vdd}
+N 7580 -1000 7540 -1000 {lab=gain_trim1}
+C {lab_pin.sym} 7540 -1000 0 0 {name=p198 lab=gain_trim1}
+N 7620 -970 7620 -930 {lab=trim1_n}
+C {lab_pin.sym} 7620 -930 0 1 {name=p199 lab=trim1_n}
+N 7620 -1000 7710 -1000 {lab=vdd}
+C {lab_pin.sym} 7710 -1000 0 1 {name=p200 lab=vdd}
+T {static inverter, minimum size} 7770 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 -800 0 0 {name=MD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 7620 -830 7620 -870 {lab=trim1_n}
+C {lab_pin.sym} 7620 -870 0 1 {name=p201 lab=trim1_n}
+N 7580 -800 7540 -800 {lab=gain_trim1}
+C {lab_pin.sym} 7540 -800 0 0 {name=p202 lab=gain_trim1}
+N 7620 -770 7620 -730 {lab=vss}
+C {lab_pin.sym} 7620 -730 0 1 {name=p203 lab=vss}
+N 7620 -800 7710 -800 {lab=vss}
+C {lab_pin.sym} 7710 -800 0 1 {name=p204 lab=vss}
+T {static inverter, minimum size} 7770 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 -600 0 0 {name=MD0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 7620 -630 7620 -670 {lab=vdd}
+C {lab_pin.sym} 7620 -670 0 1 {name=p205 lab=vdd}
+N 7580 -600 7540 -600 {lab=gain_trim0}
+C {lab_pin.sym} 7540 -600 0 0 {name=p206 lab=gain_trim0}
+N 7620 -570 7620 -530 {lab=trim0_n}
+C {lab_pin.sym} 7620 -530 0 1 {name=p207 lab=trim0_n}
+N 7620 -600 7710 -600 {lab=vdd}
+C {lab_pin.sym} 7710 -600 0 1 {name=p208 lab=vdd}
+T {static inverter, minimum size} 7770 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 -400 0 0 {name=MD0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 7620 -430 7620 -470 {lab=trim0_n}
+C {lab_pin.sym} 7620 -470 0 1 {name=p209 lab=trim0_n}
+N 7580 -400 7540 -400 {lab=gain_trim0}
+C {lab_pin.sym} 7540 -400 0 0 {name=p210 lab=gain_trim0}
+N 7620 -370 7620 -330 {lab=vss}
+C {lab_pin.sym} 7620 -330 0 1 {name=p211 lab=vss}
+N 7620 -400 7710 -400 {lab=vss}
+C {lab_pin.sym} 7710 -400 0 1 {name=p212 lab=vss}
+T {static inverter, minimum size} 7770 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -1000 0 0 {name=MN00PA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 -1030 8520 -1070 {lab=vdd}
+C {lab_pin.sym} 8520 -1070 0 1 {name=p213 lab=vdd}
+N 8480 -1000 8440 -1000 {lab=gain_trim1}
+C {lab_pin.sym} 8440 -1000 0 0 {name=p214 lab=gain_trim1}
+N 8520 -970 8520 -930 {lab=np00}
+C {lab_pin.sym} 8520 -930 0 1 {name=p215 lab=np00}
+N 8520 -1000 8610 -1000 {lab=vdd}
+C {lab_pin.sym} 8610 -1000 0 1 {name=p216 lab=vdd}
+T {NOR2 for sel00, minimum size} 8670 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -800 0 0 {name=MN00PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 -830 8520 -870 {lab=np00}
+C {lab_pin.sym} 8520 -870 0 1 {name=p217 lab=np00}
+N 8480 -800 8440 -800 {lab=gain_trim0}
+C {lab_pin.sym} 8440 -800 0 0 {name=p218 lab=gain_trim0}
+N 8520 -770 8520 -730 {lab=sel00}
+C {lab_pin.sym} 8520 -730 0 1 {name=p219 lab=sel00}
+N 8520 -800 8610 -800 {lab=vdd}
+C {lab_pin.sym} 8610 -800 0 1 {name=p220 lab=vdd}
+T {series pmos, minimum size} 8670 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 -1000 0 0 {name=MN00NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 -1030 9420 -1070 {lab=sel00}
+C {lab_pin.sym} 9420 -1070 0 1 {name=p221 lab=sel00}
+N 9380 -1000 9340 -1000 {lab=gain_trim1}
+C {lab_pin.sym} 9340 -1000 0 0 {name=p222 lab=gain_trim1}
+N 9420 -970 9420 -930 {lab=vss}
+C {lab_pin.sym} 9420 -930 0 1 {name=p223 lab=vss}
+N 9420 -1000 9510 -1000 {lab=vss}
+C {lab_pin.sym} 9510 -1000 0 1 {name=p224 lab=vss}
+T {pull-down, minimum size} 9570 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 -800 0 0 {name=MN00NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 -830 9420 -870 {lab=sel00}
+C {lab_pin.sym} 9420 -870 0 1 {name=p225 lab=sel00}
+N 9380 -800 9340 -800 {lab=gain_trim0}
+C {lab_pin.sym} 9340 -800 0 0 {name=p226 lab=gain_trim0}
+N 9420 -770 9420 -730 {lab=vss}
+C {lab_pin.sym} 9420 -730 0 1 {name=p227 lab=vss}
+N 9420 -800 9510 -800 {lab=vss}
+C {lab_pin.sym} 9510 -800 0 1 {name=p228 lab=vss}
+T {pull-down, minimum size} 9570 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -550 0 0 {name=MN01PA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 -580 8520 -620 {lab=vdd}
+C {lab_pin.sym} 8520 -620 0 1 {name=p229 lab=vdd}
+N 8480 -550 8440 -550 {lab=gain_trim1}
+C {lab_pin.sym} 8440 -550 0 0 {name=p230 lab=gain_trim1}
+N 8520 -520 8520 -480 {lab=np01}
+C {lab_pin.sym} 8520 -480 0 1 {name=p231 lab=np01}
+N 8520 -550 8610 -550 {lab=vdd}
+C {lab_pin.sym} 8610 -550 0 1 {name=p232 lab=vdd}
+T {NOR2 for sel01, minimum size} 8670 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -350 0 0 {name=MN01PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 -380 8520 -420 {lab=np01}
+C {lab_pin.sym} 8520 -420 0 1 {name=p233 lab=np01}
+N 8480 -350 8440 -350 {lab=trim0_n}
+C {lab_pin.sym} 8440 -350 0 0 {name=p234 lab=trim0_n}
+N 8520 -320 8520 -280 {lab=sel01}
+C {lab_pin.sym} 8520 -280 0 1 {name=p235 lab=sel01}
+N 8520 -350 8610 -350 {lab=vdd}
+C {lab_pin.sym} 8610 -350 0 1 {name=p236 lab=vdd}
+T {series pmos, minimum size} 8670 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 -550 0 0 {name=MN01NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 -580 9420 -620 {lab=sel01}
+C {lab_pin.sym} 9420 -620 0 1 {name=p237 lab=sel01}
+N 9380 -550 9340 -550 {lab=gain_trim1}
+C {lab_pin.sym} 9340 -550 0 0 {name=p238 lab=gain_trim1}
+N 9420 -520 9420 -480 {lab=vss}
+C {lab_pin.sym} 9420 -480 0 1 {name=p239 lab=vss}
+N 9420 -550 9510 -550 {lab=vss}
+C {lab_pin.sym} 9510 -550 0 1 {name=p240 lab=vss}
+T {pull-down, minimum size} 9570 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 -350 0 0 {name=MN01NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 -380 9420 -420 {lab=sel01}
+C {lab_pin.sym} 9420 -420 0 1 {name=p241 lab=sel01}
+N 9380 -350 9340 -350 {lab=trim0_n}
+C {lab_pin.sym} 9340 -350 0 0 {name=p242 lab=trim0_n}
+N 9420 -320 9420 -280 {lab=vss}
+C {lab_pin.sym} 9420 -280 0 1 {name=p243 lab=vss}
+N 9420 -350 9510 -350 {lab=vss}
+C {lab_pin.sym} 9510 -350 0 1 {name=p244 lab=vss}
+T {pull-down, minimum size} 9570 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 -100 0 0 {name=MN10PA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 -130 8520 -170 {lab=vdd}
+C {lab_pin.sym} 8520 -170 0 1 {name=p245 lab=vdd}
+N 8480 -100 8440 -100 {lab=trim1_n}
+C {lab_pin.sym} 8440 -100 0 0 {name=p246 lab=trim1_n}
+N 8520 -70 8520 -30 {lab=np10}
+C {lab_pin.sym} 8520 -30 0 1 {name=p247 lab=np10}
+N 8520 -100 8610 -100 {lab=vdd}
+C {lab_pin.sym} 8610 -100 0 1 {name=p248 lab=vdd}
+T {NOR2 for sel10, minimum size} 8670 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 100 0 0 {name=MN10PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 70 8520 30 {lab=np10}
+C {lab_pin.sym} 8520 30 0 1 {name=p249 lab=np10}
+N 8480 100 8440 100 {lab=gain_trim0}
+C {lab_pin.sym} 8440 100 0 0 {name=p250 lab=gain_trim0}
+N 8520 130 8520 170 {lab=sel10}
+C {lab_pin.sym} 8520 170 0 1 {name=p251 lab=sel10}
+N 8520 100 8610 100 {lab=vdd}
+C {lab_pin.sym} 8610 100 0 1 {name=p252 lab=vdd}
+T {series pmos, minimum size} 8670 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 -100 0 0 {name=MN10NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 -130 9420 -170 {lab=sel10}
+C {lab_pin.sym} 9420 -170 0 1 {name=p253 lab=sel10}
+N 9380 -100 9340 -100 {lab=trim1_n}
+C {lab_pin.sym} 9340 -100 0 0 {name=p254 lab=trim1_n}
+N 9420 -70 9420 -30 {lab=vss}
+C {lab_pin.sym} 9420 -30 0 1 {name=p255 lab=vss}
+N 9420 -100 9510 -100 {lab=vss}
+C {lab_pin.sym} 9510 -100 0 1 {name=p256 lab=vss}
+T {pull-down, minimum size} 9570 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 100 0 0 {name=MN10NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 70 9420 30 {lab=sel10}
+C {lab_pin.sym} 9420 30 0 1 {name=p257 lab=sel10}
+N 9380 100 9340 100 {lab=gain_trim0}
+C {lab_pin.sym} 9340 100 0 0 {name=p258 lab=gain_trim0}
+N 9420 130 9420 170 {lab=vss}
+C {lab_pin.sym} 9420 170 0 1 {name=p259 lab=vss}
+N 9420 100 9510 100 {lab=vss}
+C {lab_pin.sym} 9510 100 0 1 {name=p260 lab=vss}
+T {pull-down, minimum size} 9570 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 350 0 0 {name=MN11PA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 320 8520 280 {lab=vdd}
+C {lab_pin.sym} 8520 280 0 1 {name=p261 lab=vdd}
+N 8480 350 8440 350 {lab=trim1_n}
+C {lab_pin.sym} 8440 350 0 0 {name=p262 lab=trim1_n}
+N 8520 380 8520 420 {lab=np11}
+C {lab_pin.sym} 8520 420 0 1 {name=p263 lab=np11}
+N 8520 350 8610 350 {lab=vdd}
+C {lab_pin.sym} 8610 350 0 1 {name=p264 lab=vdd}
+T {NOR2 for sel11, minimum size} 8670 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 550 0 0 {name=MN11PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 8520 520 8520 480 {lab=np11}
+C {lab_pin.sym} 8520 480 0 1 {name=p265 lab=np11}
+N 8480 550 8440 550 {lab=trim0_n}
+C {lab_pin.sym} 8440 550 0 0 {name=p266 lab=trim0_n}
+N 8520 580 8520 620 {lab=sel11}
+C {lab_pin.sym} 8520 620 0 1 {name=p267 lab=sel11}
+N 8520 550 8610 550 {lab=vdd}
+C {lab_pin.sym} 8610 550 0 1 {name=p268 lab=vdd}
+T {series pmos, minimum size} 8670 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 350 0 0 {name=MN11NA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 320 9420 280 {lab=sel11}
+C {lab_pin.sym} 9420 280 0 1 {name=p269 lab=sel11}
+N 9380 350 9340 350 {lab=trim1_n}
+C {lab_pin.sym} 9340 350 0 0 {name=p270 lab=trim1_n}
+N 9420 380 9420 420 {lab=vss}
+C {lab_pin.sym} 9420 420 0 1 {name=p271 lab=vss}
+N 9420 350 9510 350 {lab=vss}
+C {lab_pin.sym} 9510 350 0 1 {name=p272 lab=vss}
+T {pull-down, minimum size} 9570 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 550 0 0 {name=MN11NB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 9420 520 9420 480 {lab=sel11}
+C {lab_pin.sym} 9420 480 0 1 {name=p273 lab=sel11}
+N 9380 550 9340 550 {lab=trim0_n}
+C {lab_pin.sym} 9340 550 0 0 {name=p274 lab=trim0_n}
+N 9420 580 9420 620 {lab=vss}
+C {lab_pin.sym} 9420 620 0 1 {name=p275 lab=vss}
+N 9420 550 9510 550 {lab=vss}
+C {lab_pin.sym} 9510 550 0 1 {name=p276 lab=vss}
+T {pull-down, minimum size} 9570 530 0 0 0.2 0.2 {}
