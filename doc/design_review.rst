@@ -83,7 +83,8 @@ the last column are signoff rows of signoff/amrx.toml or its locked limits.
        corner to about 6 MHz.
      - moderate
      - loops, and ac at the slow corner, at all four gain codes.
-     - not built yet: the trim pins are listed in signoff/pending
+     - row sense_pm_gain_codes at every corner; the loops and slow ac rows
+       at four codes wait for the top-level trim pins (signoff/pending)
    * - R9
      - CPU: a startup record with the 80 MHz ripple takes about 15 minutes a
        corner, and the step record was too short to show 15 us.
