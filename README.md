@@ -66,6 +66,43 @@ The supply current at slow and fast is printed by the ber bench; the row holds i
 failure (7 deg at tt in a work-tree run); the faults check reruns that row at every corner in each signoff run. The
 sense_pm row was added after the CI run named above, from figures that its sense bench printed there.
 
+### 2.1 Gain codes
+
+amrx_sense takes the gain code on gain_trim1 and gain_trim0 (1 = vdd). A one-hot NMOS switch connects one node of
+the feedback string to the inverting input, so no signal current flows in a switch. The servo tap stays 19 units
+(Rf2 = 4.75 kohm) below the output at every code, so the servo's lower corner does not move. The following table gives
+the string at each code.
+
+| Code | Units below the input | Sense gain | Chain gain, nominal | Tap voltage / drop | Tap at 11 mV |
+|---|---|---|---|---|---|
+| 00 | 17/3 | 14.1 (23.0 dB) | 37 dB | 10.8 | 0.118 V |
+| 01 | 4 | 20 (26.0 dB) | 40 dB | 15.3 | 0.168 V |
+| 10 | 17/6 | 28.2 (29.0 dB) | 43 dB | 21.5 | 0.237 V |
+| 11 | 2 | 40 (32.0 dB) | 46 dB | 30.5 | 0.336 V |
+
+With the 85 uA servo budget the DC is held from about 15 mV at code 00, and up to about 33 mV at code 10 and 24 mV
+at code 11 (doc/notes/amrx_sense_trim_servo_range.rst). The figures below come from the schematic in `signoff sim`
+runs of signoff/amrx.toml on commit 7e2f226, at 25 mA unless noted. The sense bench holds the amplifier with its
+loads and a fixed tap current, and the loops bench holds the whole chain. The slow corner of the chain benches has
+no operating point yet.
+
+| Figure | Corner | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|
+| chain gain at 1 MHz (dB), ac | tt / fast | 36.97 / 36.79 | 39.93 / 39.73 | 42.80 / 42.58 | 45.65 / 45.23 |
+| chain gain at 15 / 35 mA (dB), ac | tt | 37.58 / 36.89 | 40.08 / 39.81 | 42.96 / 42.67 | 45.87 / 24.1 |
+| chain gain at 15 / 35 mA (dB), ac | fast | 37.69 / 36.71 | 39.90 / 39.60 | 42.76 / 42.29 | 45.65 / - |
+| upper corner (MHz), ac | tt / fast | 10.93 / 13.09 | 9.32 / 11.25 | 7.80 / 9.50 | 6.27 / 7.94 |
+| attenuation at 80 MHz (dB), ac | tt / fast | 57.3 / 51.8 | 59.5 / 54.0 | 61.8 / 56.4 | 64.3 / 58.7 |
+| lower corner (kHz), ac | tt / fast | 100.6 / 105.5 | 108.4 / 113.0 | 108.0 / 107.2 | 89.1 / 47.2 |
+| sense phase margin (deg), sense | tt / slow / fast | 60.2 / 61.3 / 57.3 | 70.7 / 70.9 / 69.1 | 77.6 / 77.4 / 76.8 | 82.2 / 81.9 / 81.9 |
+| sense loop gain at 1 kHz (dB), sense | tt / slow / fast | 58.7 / 59.3 / 49.2 | 53.4 / 54.4 / 45.4 | 47.7 / 48.6 / 41.5 | 42.4 / 45.2 / 37.7 |
+| sense crossover (MHz), sense | tt / slow / fast | 16.5 / 12.4 / 20.1 | 11.9 / 8.9 / 14.6 | 8.4 / 6.3 / 10.4 | 6.0 / 4.5 / 7.4 |
+| tap transresistance (kohm), sense | tt / slow / fast | 4.70 / 5.11 / 4.28 | 4.69 / 5.09 / 4.26 | 4.67 / 5.07 / 4.23 | 4.63 / 5.05 / 4.18 |
+| pm_sense in the chain (deg), loops | tt / fast | 52.7 / 50.6 | 59.7 / 58.0 | 65.3 / 64.0 | 72.5 / 70.5 |
+
+At code 11 the servo nears its limit at 25 mA at fast (27 mV across the ammeter), where the lower corner falls to
+47 kHz, and at 35 mA it is at its limit and the lower corner is not found.
+
 ## 3 Use
 
 Two commands set the project up and check it, from the project's root:
