@@ -63,7 +63,7 @@ commit 069b488. A dash marks a run that gave no figure; the reason stands in sig
 
 The supply current at slow and fast is printed by the ber bench; the row holds it at tt only. The planted fault
 (tests/faults/sense_miller_decimal.patch, a tenth of the sense amplifier's Miller capacitance) turns sense_pm into a
-failure (7 deg at tt in a work-tree run); the faults check reruns that row at every corner in each signoff run. The
+failure (5.7 deg at tt in a work-tree run); the faults check reruns that row at every corner in each signoff run. The
 sense_pm row was added after the CI run named above, from figures that its sense bench printed there.
 
 ### 2.1 Gain codes
