@@ -5,15 +5,20 @@
 
 .include "$ROOT/spice/amrx.spice"
 
-.param ipa_ma = 25
+.param ipa_ma    = 25
+.param gain_code = 1
 
 vdd      vdd     0  {vdd}
 vammeter amm_n   0  0
 ipa      0 amm_p    dc {ipa_ma*1e-3} ac 1m
 rpa      amm_p   0  1k
 
-xdut     vdd 0 amm_p amm_n rx_out amrx
+xdut     vdd 0 amm_p amm_n rx_out gain_trim1 gain_trim0 0 vdd amrx
 cload    rx_out  0  50f
+
+* gain code on the trim pins, 1 = vdd
+vtrim1   gain_trim1 0  {vdd*floor(gain_code/2)}
+vtrim0   gain_trim0 0  {vdd*(gain_code - 2*floor(gain_code/2))}
 
 .control
 set num_threads=1

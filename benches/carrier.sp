@@ -21,7 +21,8 @@ vripple  ripple  0  pwl(0 0 3u 0 3.02u 1)
 vscale   scale   0  0.5m
 xpa      amm_p 0 level pattern scale ripple pa
 
-xdut     vdd 0 amm_p amm_n rx_out amrx
+* trims at the default codes, 01 and 01
+xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
 
 * the ammeter carries no current before carrier-on, so a replica of it is read
 xreplica replica 0 0 rsil w=20u l=1.57u b=0 m=1

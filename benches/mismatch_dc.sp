@@ -21,7 +21,7 @@ rpa      amm_p    0  1k
 * probe in series with the slicer's positive input only, so the servo holds
 * V_bq while it moves: down, up, then down at 4 mV/us, where a 30 ns slicer
 * delay costs 0.12 mV
-xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias amrx_probed
+xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias 0 vdd 0 vdd amrx_probed
 vprobe   slicer_p bq_p  pwl(0 0 5u -20m 15u 20m 25u -20m)
 cload    rx_out   0  50f
 

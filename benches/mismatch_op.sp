@@ -17,7 +17,7 @@ vammeter amm_n    0  0
 ipa      0 amm_p     {ipa_ma*1e-3}
 rpa      amm_p    0  1k
 
-xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias amrx_probed
+xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias 0 vdd 0 vdd amrx_probed
 vprobe   slicer_p bq_p  0
 cload    rx_out   0  50f
 

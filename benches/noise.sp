@@ -12,7 +12,8 @@ vammeter amm_n   0  0
 ipa      0 amm_p    dc {ipa_ma*1e-3} ac 1
 rpa      amm_p   0  1k
 
-xdut     vdd 0 amm_p amm_n rx_out amrx
+* trims at the default codes, 01 and 01
+xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
 cload    rx_out  0  50f
 
 .control

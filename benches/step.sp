@@ -20,7 +20,8 @@ vripple  ripple  0  1
 vscale   scale   0  0.5m
 xpa      amm_p 0 level pattern scale ripple pa
 
-xdut     vdd 0 amm_p amm_n rx_out amrx
+* trims at the default codes, 01 and 01
+xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
 cload    rx_out  0  50f
 
 .control
