@@ -28,8 +28,10 @@ cload    rx_out   0  50f
 .control
 set num_threads=1
 
+* a 5 ns step at most: with 25 ns some seeds stopped on a too-small step
+* where the slicer switched
 save v(rx_out) v(slicer_p) v(bq_p) v(bq_n)
-tran 25n 25u 0 25n
+tran 5n 25u 0 5n
 let v_bq = v(bq_p)[0] - v(bq_n)[0]
 print v_bq
 let probe = v(slicer_p) - v(bq_p)
