@@ -3,6 +3,7 @@
 # mismatch.py         worst of 20 mismatch seeds by a DC bench, then ber
 # ============================================================================
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ LEAD_NS = 3000.0
 BITS = 127
 BIT_NS = 500.0
 LATENCY_NS = 100.0
+SWEEPS_AT_ONCE = 3
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROOT = os.getcwd()
 
@@ -168,23 +170,31 @@ def main():
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = handle.read()
 
-    # rank by the DC decks; each seed's op starts from the seed before
-    results = {}
+    # each seed's op starts from the seed before, so the points come one by one
+    v_bq = {}
     points = {}
     previous = ""
     for seed in seeds_for(sample_seed):
-        folder = os.path.join(directory, f"seed_{seed}")
-        seeded = reseeded(header, seed)
-        v_bq = figures(run_deck("benches/mismatch_op.sp", os.path.join(folder, "op"), seeded, cells, previous),
-                       ("v_bq",))["v_bq"]
-        points[seed] = nodeset(os.path.join(folder, "op", "op_nodes.txt"))
+        folder = os.path.join(directory, f"seed_{seed}", "op")
+        output = run_deck("benches/mismatch_op.sp", folder, reseeded(header, seed), cells, previous)
+        v_bq[seed] = figures(output, ("v_bq",))["v_bq"]
+        points[seed] = nodeset(os.path.join(folder, "op_nodes.txt"))
         previous = points[seed]
-        trips = figures(run_deck("benches/mismatch_dc.sp", os.path.join(folder, "dc"), seeded, cells, points[seed]),
-                        ("v_bq", "probe_up", "probe_down"))
-        if abs(trips["v_bq"] - v_bq) > 0.01 * abs(v_bq):
-            raise BenchError(f"seed {seed}: V_bq {v_bq:.6g} V at the point, {trips['v_bq']:.6g} V in the sweep")
-        results[seed] = (v_bq, trips["probe_up"], trips["probe_down"])
-        print(f"seed {seed}: v_bq = {v_bq * 1e3:.3f} mV, up {trips['probe_up'] * 1e3:.3f} mV, "
+
+    # the sweeps are independent, three at a time
+    def sweep(seed):
+        folder = os.path.join(directory, f"seed_{seed}", "dc")
+        output = run_deck("benches/mismatch_dc.sp", folder, reseeded(header, seed), cells, points[seed])
+        return figures(output, ("v_bq", "probe_up", "probe_down"))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=SWEEPS_AT_ONCE) as pool:
+        sweeps = dict(zip(v_bq, pool.map(sweep, v_bq)))
+    results = {}
+    for seed, trips in sweeps.items():
+        if abs(trips["v_bq"] - v_bq[seed]) > 0.01 * abs(v_bq[seed]):
+            raise BenchError(f"seed {seed}: V_bq {v_bq[seed]:.6g} V at the point, {trips['v_bq']:.6g} V in the sweep")
+        results[seed] = (v_bq[seed], trips["probe_up"], trips["probe_down"])
+        print(f"seed {seed}: v_bq = {v_bq[seed] * 1e3:.3f} mV, up {trips['probe_up'] * 1e3:.3f} mV, "
               f"down {trips['probe_down'] * 1e3:.3f} mV, distance {trip_distance(*results[seed]) * 1e3:.3f} mV")
     seed = worst_seed(results)
     distance = trip_distance(*results[seed])
