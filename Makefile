@@ -108,13 +108,15 @@ signoff: all
 
 test: unit signoff
 
-# once, outside CI: every corner of the crossings configuration, the three
-# of CI included; the logs are read into doc/crossings.rst
-CROSSING_BENCHES := ac sense loops startup
+# once, outside CI, at the default codes; the logs are read into
+# doc/crossings.rst
+CROSSING_BENCHES := ac sense loops startup slicer
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
 
 crossings: all | build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/amrx_crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
+	    signoff sim crossings/amrx_crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	        --at gain_code=1 > build/crossings/$$bench.log 2>&1; \
 	    echo "$$bench: exit $$?"; tail -n 12 build/crossings/$$bench.log; \
 	done
 

@@ -32,6 +32,13 @@ if op1.ramm > 0.5 and op1.ramm < 2
 else
   echo noise.sp: the ammeter reads $&op1.ramm ohm, no figure
 end
+
+* at the slicer input over the whole band, for the model's noise runs
+noise v(xdut.bq_p, xdut.bq_n) ipa dec 20 1k 50meg
+setplot noise4
+let noise_out_mv = onoise_total * 1e3
+print noise_out_mv
+
 * the point must be a DC solution: V_bq holds over a 5 us transient from it
 save v(xdut.bq_p) v(xdut.bq_n)
 tran 10n 5u
