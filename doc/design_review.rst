@@ -110,3 +110,35 @@ the last column are signoff rows of signoff/amrx.toml or its locked limits.
      - Two stages: folded cascode and a Miller-compensated class-AB output
        stage with a loop gain of at least 40 dB.
      - own rows sense_loop_gain, sense_tap_gain and sense_pm, every corner
+   * - D1
+     - At ss, 1.08 V and -20 C Newton, gmin and source stepping all failed
+       on the whole chain, so the benches took their point from ngspice's
+       transient fallback or found none, and nine rows had no figure at
+       slow.
+     - serious
+     - The servo's input pair is degenerated source to source with a tail
+       device on each side, which keeps the kit's resistor model in its
+       range during Newton's first steps
+       (doc/notes/bench_operating_point_slow.rst). The benches set no
+       optran.
+     - every locked row at slow; own rows op_point_ac, op_point_noise,
+       op_point_loops, op_point_ber, op_point_step and op_point_carrier
+       (V_bq moves by less than 1 mV from each bench's point)
+   * - D2
+     - The mismatch decks took their point from the transient fallback:
+       one seed started 85 mV off its DC solution, and two seeds stopped
+       on a too-small step where the slicer switched.
+     - serious
+     - Each seed's point comes from a plain op, handed to its sweep and to
+       the ber transient as a full nodeset; a point from the fallback
+       fails the bench, and the sweep runs at a 5 ns step at most.
+     - row ber_mismatch with all 40 seeds ranked; tests/test_margin.py
+   * - D3
+     - The slicer's trip distance (6 mV of hysteresis plus offsets, 8.6 to
+       12.1 mV over the seeds) took most of the 13 mV that the smallest
+       Miller level leaves at the slicer.
+     - serious
+     - A cascoded preamplifier ahead of the hysteresis stage and a smaller
+       hysteresis (doc/notes/amrx_slicer_preamplifier.rst).
+     - own rows slicer_trip, slicer_hysteresis, slicer_delay and
+       slicer_chatter; margin_mv of the mismatch bench
