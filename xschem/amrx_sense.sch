@@ -347,13 +347,14 @@ C {lab_pin.sym} 3820 -1070 0 1 {name=p135 lab=vdd}
 N 3820 -1000 3910 -1000 {lab=vdd}
 C {lab_pin.sym} 3910 -1000 0 1 {name=p136 lab=vdd}
 T {12 x 4u/0.3u, sources 240 uA at out 0.9 V at slow} 3970 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3800 -750 0 0 {name=CC1 model=cap_cmim w=19.2e-6 l=19.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 -750 0 0 {name=CC1 model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 N 3800 -780 3800 -810 {lab=gp}
 C {lab_pin.sym} 3800 -810 0 1 {name=p137 lab=gp}
 N 3800 -720 3800 -690 {lab=out}
 C {lab_pin.sym} 3800 -690 0 1 {name=p138 lab=out}
-T {0.55 pF, with gm of M1 sets the 19 MHz closed-loop pole} 4000 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3800 -550 0 0 {name=CC2 model=cap_cmim w=19.2e-6 l=19.2e-6 m=1 spiceprefix=X}
+T {0.28 pF, half of the 0.556 pF of codes 00 and 01,
+all that stays at code 11} 4000 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3800 -550 0 0 {name=CC2 model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 N 3800 -580 3800 -610 {lab=gn}
 C {lab_pin.sym} 3800 -610 0 1 {name=p139 lab=gn}
 N 3800 -520 3800 -490 {lab=out}
@@ -709,3 +710,173 @@ C {lab_pin.sym} 9420 620 0 1 {name=p275 lab=vss}
 N 9420 550 9510 550 {lab=vss}
 C {lab_pin.sym} 9510 550 0 1 {name=p276 lab=vss}
 T {pull-down, minimum size} 9570 530 0 0 0.2 0.2 {}
+T {----- compensation select -----} 10300 -1340 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 10400 -1000 0 0 {name=CC1A model=cap_cmim w=10.3e-6 l=10.35e-6 m=1 spiceprefix=X}
+N 10400 -1030 10400 -1060 {lab=c1a}
+C {lab_pin.sym} 10400 -1060 0 1 {name=p277 lab=c1a}
+N 10400 -970 10400 -940 {lab=out}
+C {lab_pin.sym} 10400 -940 0 1 {name=p278 lab=out}
+T {0.16 pF, out at codes 10 and 11,
+brings codes 00 and 01 back to 0.556 pF} 10600 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 10400 -800 0 0 {name=CC1B model=cap_cmim w=8.7e-6 l=8.7e-6 m=1 spiceprefix=X}
+N 10400 -830 10400 -860 {lab=c1b}
+C {lab_pin.sym} 10400 -860 0 1 {name=p279 lab=c1b}
+N 10400 -770 10400 -740 {lab=out}
+C {lab_pin.sym} 10400 -740 0 1 {name=p280 lab=out}
+T {0.115 pF, out at code 11,
+with CC1 the 0.71 of 0.556 pF kept at code 10} 10600 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 10400 -600 0 0 {name=CC2A model=cap_cmim w=10.3e-6 l=10.35e-6 m=1 spiceprefix=X}
+N 10400 -630 10400 -660 {lab=c2a}
+C {lab_pin.sym} 10400 -660 0 1 {name=p281 lab=c2a}
+N 10400 -570 10400 -540 {lab=out}
+C {lab_pin.sym} 10400 -540 0 1 {name=p282 lab=out}
+T {matched to CC1A} 10600 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 10400 -400 0 0 {name=CC2B model=cap_cmim w=8.7e-6 l=8.7e-6 m=1 spiceprefix=X}
+N 10400 -430 10400 -460 {lab=c2b}
+C {lab_pin.sym} 10400 -460 0 1 {name=p283 lab=c2b}
+N 10400 -370 10400 -340 {lab=out}
+C {lab_pin.sym} 10400 -340 0 1 {name=p284 lab=out}
+T {matched to CC1B} 10600 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11200 -1000 0 0 {name=MT1AN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 11220 -1030 11220 -1070 {lab=gp}
+C {lab_pin.sym} 11220 -1070 0 1 {name=p285 lab=gp}
+N 11180 -1000 11140 -1000 {lab=trim1_n}
+C {lab_pin.sym} 11140 -1000 0 0 {name=p286 lab=trim1_n}
+N 11220 -970 11220 -930 {lab=c1a}
+C {lab_pin.sym} 11220 -930 0 1 {name=p287 lab=c1a}
+N 11220 -1000 11310 -1000 {lab=vss}
+C {lab_pin.sym} 11310 -1000 0 1 {name=p288 lab=vss}
+T {2 x 5u/0.13u, with MT1AP about 5 kohm at 0.55 V at slow,
+1 ns with CC1A} 11370 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11200 -800 0 0 {name=MT1AP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 11220 -830 11220 -870 {lab=gp}
+C {lab_pin.sym} 11220 -870 0 1 {name=p289 lab=gp}
+N 11180 -800 11140 -800 {lab=gain_trim1}
+C {lab_pin.sym} 11140 -800 0 0 {name=p290 lab=gain_trim1}
+N 11220 -770 11220 -730 {lab=c1a}
+C {lab_pin.sym} 11220 -730 0 1 {name=p291 lab=c1a}
+N 11220 -800 11310 -800 {lab=vdd}
+C {lab_pin.sym} 11310 -800 0 1 {name=p292 lab=vdd}
+T {4 x 5u/0.13u, pmos half of the gate near mid-rail} 11370 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11200 -600 0 0 {name=MT1BN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 11220 -630 11220 -670 {lab=gp}
+C {lab_pin.sym} 11220 -670 0 1 {name=p293 lab=gp}
+N 11180 -600 11140 -600 {lab=sel11_n}
+C {lab_pin.sym} 11140 -600 0 0 {name=p294 lab=sel11_n}
+N 11220 -570 11220 -530 {lab=c1b}
+C {lab_pin.sym} 11220 -530 0 1 {name=p295 lab=c1b}
+N 11220 -600 11310 -600 {lab=vss}
+C {lab_pin.sym} 11310 -600 0 1 {name=p296 lab=vss}
+T {matched to MT1AN} 11370 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11200 -400 0 0 {name=MT1BP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 11220 -430 11220 -470 {lab=gp}
+C {lab_pin.sym} 11220 -470 0 1 {name=p297 lab=gp}
+N 11180 -400 11140 -400 {lab=sel11}
+C {lab_pin.sym} 11140 -400 0 0 {name=p298 lab=sel11}
+N 11220 -370 11220 -330 {lab=c1b}
+C {lab_pin.sym} 11220 -330 0 1 {name=p299 lab=c1b}
+N 11220 -400 11310 -400 {lab=vdd}
+C {lab_pin.sym} 11310 -400 0 1 {name=p300 lab=vdd}
+T {matched to MT1AP} 11370 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12200 -1000 0 0 {name=MT2AN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 12220 -1030 12220 -1070 {lab=gn}
+C {lab_pin.sym} 12220 -1070 0 1 {name=p301 lab=gn}
+N 12180 -1000 12140 -1000 {lab=trim1_n}
+C {lab_pin.sym} 12140 -1000 0 0 {name=p302 lab=trim1_n}
+N 12220 -970 12220 -930 {lab=c2a}
+C {lab_pin.sym} 12220 -930 0 1 {name=p303 lab=c2a}
+N 12220 -1000 12310 -1000 {lab=vss}
+C {lab_pin.sym} 12310 -1000 0 1 {name=p304 lab=vss}
+T {matched to MT1AN} 12370 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12200 -800 0 0 {name=MT2AP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 12220 -830 12220 -870 {lab=gn}
+C {lab_pin.sym} 12220 -870 0 1 {name=p305 lab=gn}
+N 12180 -800 12140 -800 {lab=gain_trim1}
+C {lab_pin.sym} 12140 -800 0 0 {name=p306 lab=gain_trim1}
+N 12220 -770 12220 -730 {lab=c2a}
+C {lab_pin.sym} 12220 -730 0 1 {name=p307 lab=c2a}
+N 12220 -800 12310 -800 {lab=vdd}
+C {lab_pin.sym} 12310 -800 0 1 {name=p308 lab=vdd}
+T {matched to MT1AP} 12370 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12200 -600 0 0 {name=MT2BN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 12220 -630 12220 -670 {lab=gn}
+C {lab_pin.sym} 12220 -670 0 1 {name=p309 lab=gn}
+N 12180 -600 12140 -600 {lab=sel11_n}
+C {lab_pin.sym} 12140 -600 0 0 {name=p310 lab=sel11_n}
+N 12220 -570 12220 -530 {lab=c2b}
+C {lab_pin.sym} 12220 -530 0 1 {name=p311 lab=c2b}
+N 12220 -600 12310 -600 {lab=vss}
+C {lab_pin.sym} 12310 -600 0 1 {name=p312 lab=vss}
+T {matched to MT1AN} 12370 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12200 -400 0 0 {name=MT2BP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 12220 -430 12220 -470 {lab=gn}
+C {lab_pin.sym} 12220 -470 0 1 {name=p313 lab=gn}
+N 12180 -400 12140 -400 {lab=sel11}
+C {lab_pin.sym} 12140 -400 0 0 {name=p314 lab=sel11}
+N 12220 -370 12220 -330 {lab=c2b}
+C {lab_pin.sym} 12220 -330 0 1 {name=p315 lab=c2b}
+N 12220 -400 12310 -400 {lab=vdd}
+C {lab_pin.sym} 12310 -400 0 1 {name=p316 lab=vdd}
+T {matched to MT1AP} 12370 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13200 -1000 0 0 {name=MD11P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 13220 -1030 13220 -1070 {lab=vdd}
+C {lab_pin.sym} 13220 -1070 0 1 {name=p317 lab=vdd}
+N 13180 -1000 13140 -1000 {lab=sel11}
+C {lab_pin.sym} 13140 -1000 0 0 {name=p318 lab=sel11}
+N 13220 -970 13220 -930 {lab=sel11_n}
+C {lab_pin.sym} 13220 -930 0 1 {name=p319 lab=sel11_n}
+N 13220 -1000 13310 -1000 {lab=vdd}
+C {lab_pin.sym} 13310 -1000 0 1 {name=p320 lab=vdd}
+T {static inverter, minimum size} 13370 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13200 -800 0 0 {name=MD11N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 13220 -830 13220 -870 {lab=sel11_n}
+C {lab_pin.sym} 13220 -870 0 1 {name=p321 lab=sel11_n}
+N 13180 -800 13140 -800 {lab=sel11}
+C {lab_pin.sym} 13140 -800 0 0 {name=p322 lab=sel11}
+N 13220 -770 13220 -730 {lab=vss}
+C {lab_pin.sym} 13220 -730 0 1 {name=p323 lab=vss}
+N 13220 -800 13310 -800 {lab=vss}
+C {lab_pin.sym} 13310 -800 0 1 {name=p324 lab=vss}
+T {static inverter, minimum size} 13370 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 13200 -550 0 0 {name=CP5 model=cparasitic C=3f spiceprefix=X}
+N 13200 -580 13200 -610 {lab=c1a}
+C {lab_pin.sym} 13200 -610 0 1 {name=p325 lab=c1a}
+N 13200 -520 13200 -490 {lab=vss}
+C {lab_pin.sym} 13200 -490 0 1 {name=p326 lab=vss}
+T {segment wire} 13400 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 13200 -400 0 0 {name=CP6 model=cparasitic C=3f spiceprefix=X}
+N 13200 -430 13200 -460 {lab=c1b}
+C {lab_pin.sym} 13200 -460 0 1 {name=p327 lab=c1b}
+N 13200 -370 13200 -340 {lab=vss}
+C {lab_pin.sym} 13200 -340 0 1 {name=p328 lab=vss}
+T {segment wire} 13400 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 13200 -250 0 0 {name=CP7 model=cparasitic C=3f spiceprefix=X}
+N 13200 -280 13200 -310 {lab=c2a}
+C {lab_pin.sym} 13200 -310 0 1 {name=p329 lab=c2a}
+N 13200 -220 13200 -190 {lab=vss}
+C {lab_pin.sym} 13200 -190 0 1 {name=p330 lab=vss}
+T {segment wire} 13400 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 13200 -100 0 0 {name=CP8 model=cparasitic C=3f spiceprefix=X}
+N 13200 -130 13200 -160 {lab=c2b}
+C {lab_pin.sym} 13200 -160 0 1 {name=p331 lab=c2b}
+N 13200 -70 13200 -40 {lab=vss}
+C {lab_pin.sym} 13200 -40 0 1 {name=p332 lab=vss}
+T {segment wire} 13400 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 13200 50 0 0 {name=CP9 model=cparasitic C=2f spiceprefix=X}
+N 13200 20 13200 -10 {lab=gp}
+C {lab_pin.sym} 13200 -10 0 1 {name=p333 lab=gp}
+N 13200 80 13200 110 {lab=vss}
+C {lab_pin.sym} 13200 110 0 1 {name=p334 lab=vss}
+T {gp branch to the switches} 13400 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 13200 200 0 0 {name=CP10 model=cparasitic C=2f spiceprefix=X}
+N 13200 170 13200 140 {lab=gn}
+C {lab_pin.sym} 13200 140 0 1 {name=p335 lab=gn}
+N 13200 230 13200 260 {lab=vss}
+C {lab_pin.sym} 13200 260 0 1 {name=p336 lab=vss}
+T {gn branch to the switches} 13400 180 0 0 0.2 0.2 {}
+T {The Miller capacitance follows the gain code, so GBW over the noise gain,
+the closed-loop pole, stays near its code 01 value. The switches sit in
+series on the gp and gn side, whose swing is a few millivolts, so their
+resistance only adds a zero above 150 MHz. Transmission gates are used
+because gp and gn sit near mid-rail, where one device alone has tens of
+kilohms at slow.} 10300 250 0 0 0.2 0.2 {}
