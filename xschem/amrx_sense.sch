@@ -880,3 +880,44 @@ series on the gp and gn side, whose swing is a few millivolts, so their
 resistance only adds a zero above 150 MHz. Transmission gates are used
 because gp and gn sit near mid-rail, where one device alone has tens of
 kilohms at slow.} 10300 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14100 -1000 0 0 {name=MH1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 14120 -1030 14120 -1070 {lab=c1a}
+C {lab_pin.sym} 14120 -1070 0 1 {name=p337 lab=c1a}
+N 14080 -1000 14040 -1000 {lab=gain_trim1}
+C {lab_pin.sym} 14040 -1000 0 0 {name=p338 lab=gain_trim1}
+N 14120 -970 14120 -930 {lab=out}
+C {lab_pin.sym} 14120 -930 0 1 {name=p339 lab=out}
+N 14120 -1000 14210 -1000 {lab=vss}
+C {lab_pin.sym} 14210 -1000 0 1 {name=p340 lab=vss}
+T {holds an idle segment at the DC of out,
+which it has no other path to; minimum size} 14270 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14100 -800 0 0 {name=MH1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 14120 -830 14120 -870 {lab=c1b}
+C {lab_pin.sym} 14120 -870 0 1 {name=p341 lab=c1b}
+N 14080 -800 14040 -800 {lab=sel11}
+C {lab_pin.sym} 14040 -800 0 0 {name=p342 lab=sel11}
+N 14120 -770 14120 -730 {lab=out}
+C {lab_pin.sym} 14120 -730 0 1 {name=p343 lab=out}
+N 14120 -800 14210 -800 {lab=vss}
+C {lab_pin.sym} 14210 -800 0 1 {name=p344 lab=vss}
+T {matched to MH1A} 14270 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14100 -600 0 0 {name=MH2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 14120 -630 14120 -670 {lab=c2a}
+C {lab_pin.sym} 14120 -670 0 1 {name=p345 lab=c2a}
+N 14080 -600 14040 -600 {lab=gain_trim1}
+C {lab_pin.sym} 14040 -600 0 0 {name=p346 lab=gain_trim1}
+N 14120 -570 14120 -530 {lab=out}
+C {lab_pin.sym} 14120 -530 0 1 {name=p347 lab=out}
+N 14120 -600 14210 -600 {lab=vss}
+C {lab_pin.sym} 14210 -600 0 1 {name=p348 lab=vss}
+T {matched to MH1A} 14270 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14100 -400 0 0 {name=MH2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 14120 -430 14120 -470 {lab=c2b}
+C {lab_pin.sym} 14120 -470 0 1 {name=p349 lab=c2b}
+N 14080 -400 14040 -400 {lab=sel11}
+C {lab_pin.sym} 14040 -400 0 0 {name=p350 lab=sel11}
+N 14120 -370 14120 -330 {lab=out}
+C {lab_pin.sym} 14120 -330 0 1 {name=p351 lab=out}
+N 14120 -400 14210 -400 {lab=vss}
+C {lab_pin.sym} 14210 -400 0 1 {name=p352 lab=vss}
+T {matched to MH1A} 14270 -420 0 0 0.2 0.2 {}
