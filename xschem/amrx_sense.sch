@@ -746,8 +746,8 @@ N 11220 -970 11220 -930 {lab=c1a}
 C {lab_pin.sym} 11220 -930 0 1 {name=p287 lab=c1a}
 N 11220 -1000 11310 -1000 {lab=vss}
 C {lab_pin.sym} 11310 -1000 0 1 {name=p288 lab=vss}
-T {2 x 5u/0.13u, with MT1AP about 5 kohm at 0.55 V at slow,
-1 ns with CC1A} 11370 -1020 0 0 0.2 0.2 {}
+T {2 x 5u/0.13u, with MT1AP 4.8 kohm at 0.55 V at slow,
+0.8 ns with CC1A} 11370 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 11200 -800 0 0 {name=MT1AP l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 11220 -830 11220 -870 {lab=gp}
 C {lab_pin.sym} 11220 -870 0 1 {name=p289 lab=gp}

@@ -16,7 +16,7 @@ PA's DC current, so the chain recovers from carrier-on and from load steps in mi
 
 | Block | Source | Function |
 |---|---|---|
-| amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), servo tap three quarters up Rf |
+| amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), Miller capacitance switched with the code, servo tap three quarters up Rf |
 | amrx_biquad | spice/amrx_biquad.spice, layout/amrx_biquad.tcl | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator, fc trim by switched capacitor segments; drawn in Magic (doc/amrx_biquad_layout.png) |
 | amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on 20 pF cap_cmim, class-AB V-to-I output into the Rf tap, slew boost by a hard dead zone |
 | amrx_slicer | xschem/amrx_slicer.sch | preamplifier with positive-feedback hysteresis and a CMOS output |
@@ -63,8 +63,8 @@ commit 069b488. A dash marks a run that gave no figure; the reason stands in sig
 
 The supply current at slow and fast is printed by the ber bench; the row holds it at tt only. The planted fault
 (tests/faults/sense_miller_decimal.patch, a tenth of the sense amplifier's Miller capacitance) turns sense_pm into a
-failure (5.7 deg at tt in a work-tree run); the faults check reruns that row at every corner in each signoff run. The
-sense_pm row was added after the CI run named above, from figures that its sense bench printed there.
+failure (1.4 deg at tt in a `signoff sim` run of a patched copy); the faults check reruns that row at every corner in
+each signoff run. The sense_pm row was added after the CI run named above, from figures that its sense bench printed there.
 
 ### 2.1 Gain codes
 
@@ -102,6 +102,11 @@ no operating point yet.
 
 At code 11 the servo nears its limit at 25 mA at fast (27 mV across the ammeter), where the lower corner falls to
 47 kHz, and at 35 mA it is at its limit and the lower corner is not found.
+
+The table above predates the switched Miller capacitance. Codes 10 and 11 now switch out part of it, so the sense
+crossover stays within 6 % of its code 01 value at every corner, and the slow upper corner is 5.69 MHz at code 10.
+doc/notes/amrx_sense_gain_code_compensation.rst gives the figures and the operating point that the chain benches
+still miss at code 11 at slow.
 
 ## 3 Use
 
