@@ -27,5 +27,6 @@ chain bench converges at tt, slow and fast without the transient fallback
 optran. Each chain bench prints op_drift_mv, the change of V_bq over a short
 transient started from its point, and the project's rows hold it below 1 mV.
 
-The crossing ff, -20 C, 1.32 V with bcs passives at 35 mA still needs the
-transient fallback in a plain operating point; doc/crossings.rst records it.
+At gain code 11 and the slow corner the chain still finds no point by Newton,
+and the ac and loops benches there take theirs from the fallback; the rows
+op_point_ac and op_point_loops hold the drift at every gain code and show it.
