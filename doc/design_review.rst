@@ -142,3 +142,28 @@ the last column are signoff rows of signoff/amrx.toml or its locked limits.
        hysteresis (doc/notes/amrx_slicer_preamplifier.rst).
      - own rows slicer_trip, slicer_hysteresis, slicer_delay and
        slicer_chatter; margin_mv of the mismatch bench
+   * - C1
+     - The new slicer loads each biquad output with 190 to 234 fF instead of
+       77 fF. At slow with the extracted core the upper corner falls from
+       6.15 to 5.92 MHz, below the 6 MHz stretch row; the binding 4 MHz row
+       keeps 1.9 MHz.
+     - minor
+     - None yet. Trimming the second integrator's core by two units a side
+       in the schematic and the layout would give the capacitance back.
+     - row bandwidth_stretch at slow, printed as unmet where it misses
+   * - C2
+     - A review copy of build/netlist/amrx_sense.spice was older than its
+       schematic, so a stored run still showed the fixed compensation.
+     - minor
+     - None needed in the design: make rebuilds every netlist from its
+       schematic, and CI starts from a clean clone.
+     - clean-clone CI run
+   * - C3
+     - The slicer's hysteresis window (2 mV) is below the noise at its input
+       (2.67 mVrms from 1 kHz to 50 MHz at tt, noise_out_mv), so the idle
+       output will toggle on noise. A transient with silent devices cannot
+       show it.
+     - moderate
+     - To be judged by the model's noise runs, which inject the noise that
+       .noise estimates.
+     - the model's 10,000-bit runs at 0.5 and 0.3 mV (not built yet)
