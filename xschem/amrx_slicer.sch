@@ -90,7 +90,7 @@ T {W=10u L=2u  2.5 units, 25 uA, 20 uA of it in the pair} 1080 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RP1 w=1e-6 l=158e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 900 330 0 1 {name=l50 lab=pn}
-T {W=1u L=158u  42k, gain about 12 and 0.42 V drop at tt} 1080 290 0 0 0.2 0.2 {}
+T {W=1u L=158u  42k, gain about 10 and 0.42 V drop at tt} 1080 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=RP2 w=1e-6 l=158e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 470 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 900 530 0 1 {name=l52 lab=pp}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1820 -330 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1780 -300 0 0 {name=l62 lab=b}
 C {lab_pin.sym} 1820 -270 0 1 {name=l63 lab=a}
 C {lab_pin.sym} 1820 -300 0 1 {name=l64 lab=vdd}
-T {W=9.6u L=0.5u  1.2 x M3, trips at +-11 mV here, +-0.9 mV at inp} 1980 -310 0 0 0.2 0.2 {}
+T {W=9.6u L=0.5u  1.2 x M3, trips at +-8.5 mV here, +-0.85 mV at inp} 1980 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M7 l=0.5u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1780 -100 0 0 {name=l66 lab=a}
