@@ -60,30 +60,53 @@ cload    out      0  50f
 .control
 set num_threads=1
 
-save v(out) v(pin_p) v(pin_n) v(vcm) i(vslicer)
+save v(out) v(pin_p) v(pin_n) i(vslicer)
 tran 0.5n 48u 0 1n
+
+* No meas below: a failed meas keeps its old value, and every figure here
+* feeds another. Each figure is an integral over a window of the record
+* instead, so a slicer that never switches still gives a figure, one that
+* fails its row.
 let vin = v(pin_p) - v(pin_n)
+let high = v(out) / (2 * vth)
+let count = length(time)
+let start = time[0,count-2]
+let dt = time[1,count-1] - start
+let vin_mid = (vin[0,count-2] + vin[1,count-1]) / 2
+let high_mid = (high[0,count-2] + high[1,count-1]) / 2
+let first = vin[0,count-2]
+let second = vin[1,count-1]
+let positive = ((first + abs(first) + second + abs(second)) / 2 + 0.5e-15) / (abs(first) + abs(second) + 1e-15)
 
-* trip points on the slow ramps; the ramps span 16 mV, so that no seed can
-* leave a trip point outside them
-meas tran up   find vin when v(out)=$&vth rise=1 from=1u  to=17u
-meas tran down find vin when v(out)=$&vth fall=1 from=17u to=33u
+* trip points on the slow ramps (2 mV/us over +-16 mV): the window's mean
+* input is its mid-ramp value, and the output's high time places the trip
+let window = (start ge 1u) * (start lt 17u)
+let span = mean(dt * window) * (count - 1)
+let mean_in = mean(vin_mid * dt * window) * (count - 1) / span
+let time_high = mean(high_mid * dt * window) * (count - 1)
+let up = mean_in + 2e3 * (span / 2 - time_high)
+let window = (start ge 17u) * (start lt 33u)
+let span = mean(dt * window) * (count - 1)
+let mean_in = mean(vin_mid * dt * window) * (count - 1) / span
+let time_low = mean((1 - high_mid) * dt * window) * (count - 1)
+let down = mean_in - 2e3 * (span / 2 - time_low)
 
-* delay from the input's zero crossing to the output's half swing
-meas tran delay_rise trig vin val=0 rise=1 from=34u targ v(out) val=$&vth rise=1 from=34u
-meas tran delay_fall trig vin val=0 fall=1 from=36u targ v(out) val=$&vth fall=1 from=36u
+* delay from the input's zero crossing to the output's half swing, as the
+* input's time past zero less the output's time past half swing
+let window = (start ge 35u) * (start lt 37u)
+let delay_rise = mean((positive - high_mid) * dt * window) * (count - 1)
+let window = (start ge 37u) * (start lt 38u)
+let delay_fall = mean((high_mid - positive) * dt * window) * (count - 1)
 
 * supply current with the output held low, before the first trip
-meas tran idd avg i(vslicer) from=0.5u to=1u
+let window = (start ge 0.5u) * (start lt 1u)
+let idd = mean(i(vslicer)[0,count-2] * dt * window) * (count - 1) / 0.5u
 
 * output edges on the clean ramps and on the ramps with ripple
-let high = v(out) gt $&vth
-let count = length(high)
-let step = high[1,count-1] - high[0,count-2]
-let edges = abs(step)
-let later = time[1,count-1]
-let edges_ramp = mean(edges * (later lt 33u)) * (count - 1)
-let edges_ripple = mean(edges * (later gt 38u)) * (count - 1)
+let level = high gt 0.5
+let edges = abs(level[1,count-1] - level[0,count-2])
+let edges_ramp = mean(edges * (start lt 33u)) * (count - 1)
+let edges_ripple = mean(edges * (start ge 38u)) * (count - 1)
 
 let trip_up_mv = up * 1e3
 let trip_down_mv = down * 1e3

@@ -19,7 +19,7 @@ PA's DC current, so the chain recovers from carrier-on and from load steps in mi
 | amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 20 set by rppd Rf/Rg, servo tap three quarters up Rf |
 | amrx_biquad | spice/amrx_biquad.spice | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator |
 | amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on 20 pF cap_cmim, class-AB V-to-I output into the Rf tap, slew boost by a hard dead zone |
-| amrx_slicer | xschem/amrx_slicer.sch | preamplifier with positive-feedback hysteresis and a CMOS output |
+| amrx_slicer | xschem/amrx_slicer.sch | cascoded preamplifier (gain 10) ahead of a positive-feedback hysteresis stage, CMOS output |
 | amrx_bias | xschem/amrx_bias.sch | constant-gm core with start-up, cascoded current outputs, filtered vdd/2 |
 | amrx | spice/amrx.spice | top level: ammeter and the five blocks |
 
