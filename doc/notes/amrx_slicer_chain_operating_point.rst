@@ -18,3 +18,9 @@ solution: its input sits at the servo's residual, within about 1 mV of both
 trip points, and the preamplifier's gain of 10 ahead of the positive feedback
 makes the branch that source stepping follows end in a fold. The row stays
 open until the chain's operating point is made robust.
+
+With the servo's input pair degenerated source to source
+(bench_operating_point_slow.rst) the same ac bench converges with the new
+slicer at tt, slow and fast and at 15, 25 and 35 mA, with op_drift_mv below
+0.0001 mV (`signoff sim signoff/amrx.toml ac --at gain_code=1` on the merged
+schematic and extracted biquad).
