@@ -18,13 +18,13 @@ PA's DC current, so the chain recovers from carrier-on and from load steps in mi
 |---|---|---|
 | amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), Miller capacitance switched with the code, servo tap three quarters up Rf |
 | amrx_biquad | spice/amrx_biquad.spice, layout/amrx_biquad.tcl | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator, fc trim by switched capacitor segments; drawn in Magic (doc/amrx_biquad_layout.png) |
-| amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on 20 pF cap_cmim, class-AB V-to-I output into the Rf tap, slew boost by a hard dead zone |
+| amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on 20 pF cap_cmim with its input pair degenerated source to source, class-AB V-to-I output into the Rf tap, slew boost by a hard dead zone |
 | amrx_slicer | xschem/amrx_slicer.sch | cascoded preamplifier (gain 10) ahead of a positive-feedback hysteresis stage, CMOS output |
 | amrx_bias | xschem/amrx_bias.sch | constant-gm core with start-up, cascoded current outputs, filtered vdd/2 |
 | amrx | spice/amrx.spice | top level: ammeter and the five blocks |
 
-The ports of the top level are given in the following table. The top level ties the gain code of amrx_sense to 01, and
-its own trim pins are not built yet.
+The ports of the top level are given in the following table. The trim pins are static, 1 is vdd, and every figure of
+the specification is taken at the default codes.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -33,6 +33,8 @@ its own trim pins are not built yet.
 | amm_p | input | hot end of the ammeter, the PA's ground return |
 | amm_n | input | cold end of the ammeter, sensed separately |
 | rx_out | output | sliced Miller baseband, 1.2 V logic |
+| gain_trim1, gain_trim0 | static input | chain gain 37, 40 (default, 01), 43, 46 dB |
+| fc_trim1, fc_trim0 | static input | f0 of both integrators -14.7, 0 (default, 01), +15.5, +30.0 % |
 
 ## 2 Results
 
@@ -81,44 +83,52 @@ the string at each code.
 | 11 | 2 | 40 (32.0 dB) | 46 dB | 30.5 | 0.336 V |
 
 With the 85 uA servo budget the DC is held from about 15 mV at code 00, and up to about 33 mV at code 10 and 24 mV
-at code 11 (doc/notes/amrx_sense_trim_servo_range.rst). The figures below come from the schematic in `signoff sim`
-runs of signoff/amrx.toml on commit 7e2f226, at 25 mA unless noted. The sense bench holds the amplifier with its
-loads and a fixed tap current, and the loops bench holds the whole chain. The slow corner of the chain benches has
-no operating point yet.
+at code 11 (doc/notes/amrx_sense_trim_servo_range.rst). Codes 10 and 11 switch out part of the Miller capacitance
+through transmission gates, so the sense loop's crossover stays near its code 01 value
+(doc/notes/amrx_sense_gain_code_compensation.rst).
+
+The figures below come from `signoff sim` runs of signoff/amrx.toml on commit 590c1de, with the sense amplifier, servo,
+slicer (the earlier one) and bias as schematics and the biquad extracted, at 25 mA. At code 11 and slow the chain's
+point came from ngspice's transient fallback, so that column's slow figures were taken from a settled point in a
+scratch run of the same deck; signoff/pending lists the point.
 
 | Figure | Corner | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|
-| chain gain at 1 MHz (dB), ac | tt / fast | 36.97 / 36.79 | 39.93 / 39.73 | 42.80 / 42.58 | 45.65 / 45.23 |
-| chain gain at 15 / 35 mA (dB), ac | tt | 37.58 / 36.89 | 40.08 / 39.81 | 42.96 / 42.67 | 45.87 / 24.1 |
-| chain gain at 15 / 35 mA (dB), ac | fast | 37.69 / 36.71 | 39.90 / 39.60 | 42.76 / 42.29 | 45.65 / - |
-| upper corner (MHz), ac | tt / fast | 10.93 / 13.09 | 9.32 / 11.25 | 7.80 / 9.50 | 6.27 / 7.94 |
-| attenuation at 80 MHz (dB), ac | tt / fast | 57.3 / 51.8 | 59.5 / 54.0 | 61.8 / 56.4 | 64.3 / 58.7 |
-| lower corner (kHz), ac | tt / fast | 100.6 / 105.5 | 108.4 / 113.0 | 108.0 / 107.2 | 89.1 / 47.2 |
-| sense phase margin (deg), sense | tt / slow / fast | 60.2 / 61.3 / 57.3 | 70.7 / 70.9 / 69.1 | 77.6 / 77.4 / 76.8 | 82.2 / 81.9 / 81.9 |
-| sense loop gain at 1 kHz (dB), sense | tt / slow / fast | 58.7 / 59.3 / 49.2 | 53.4 / 54.4 / 45.4 | 47.7 / 48.6 / 41.5 | 42.4 / 45.2 / 37.7 |
-| sense crossover (MHz), sense | tt / slow / fast | 16.5 / 12.4 / 20.1 | 11.9 / 8.9 / 14.6 | 8.4 / 6.3 / 10.4 | 6.0 / 4.5 / 7.4 |
-| tap transresistance (kohm), sense | tt / slow / fast | 4.70 / 5.11 / 4.28 | 4.69 / 5.09 / 4.26 | 4.67 / 5.07 / 4.23 | 4.63 / 5.05 / 4.18 |
-| pm_sense in the chain (deg), loops | tt / fast | 52.7 / 50.6 | 59.7 / 58.0 | 65.3 / 64.0 | 72.5 / 70.5 |
+| upper corner (MHz), ac | slow | 7.21 | 6.15 | 5.69 | 6.11 |
+| attenuation at 80 MHz (dB), ac | fast | 55.7 | 57.9 | 57.6 | 57.2 |
+| sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
+| pm_sense in the chain (deg), loops | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / 57.7 / 59.3 |
 
-At code 11 the servo nears its limit at 25 mA at fast (27 mV across the ammeter), where the lower corner falls to
-47 kHz, and at 35 mA it is at its limit and the lower corner is not found.
+Chain gain at 1 MHz was 36.97, 39.93, 42.80 and 45.65 dB at tt for the four codes (schematic biquad, commit
+7e2f226). At code 11 the servo nears its limit at 25 mA at fast, where the lower corner falls to 47 kHz.
 
-The table above predates the switched Miller capacitance. Codes 10 and 11 now switch out part of it, so the sense
-crossover stays within 6 % of its code 01 value at every corner, and the slow upper corner is 5.69 MHz at code 10.
-doc/notes/amrx_sense_gain_code_compensation.rst gives the figures and the operating point that the chain benches
-still miss at code 11 at slow.
+### 2.2 Corner codes
+
+fc_trim switches capacitor segments of both integrators to vss through 2u/0.13u NMOS switches from a thermometer
+decode. The following f0 figures come from the schematic biquad at tt in the ac bench on commit edf4b9f
+(doc/notes/amrx_biquad_fc_trim.rst).
+
+| Code | Units per side, integrator 1 / 2 | f0 (MHz) | Step |
+|---|---|---|---|
+| 00 | 28 / 23 | 6.98 | -14.7 % |
+| 01 | 23 / 19 | 8.19 | 0 |
+| 10 | 19 / 16 | 9.46 | +15.5 % |
+| 11 | 17 / 13 | 10.65 | +30.0 % |
 
 ## 3 Use
 
 Two commands set the project up and check it, from the project's root:
 
     make sim     # the ber bench at typical: bit errors, supply current and the applied step
-    make test    # what CI runs: netlists, stimuli, measurement tests, then signoff on signoff/amrx.toml
+    make test    # what CI runs: netlists, layout, stimuli, measurement tests, then signoff on each configuration
 
-The project needs ngspice 45, xschem, Icarus Verilog, Python 3 (standard library only), GNU make, the IHP SG13G2 PDK
-under `$PDK_ROOT` and the sign-off command `signoff`. `signoff` judges every row of the specification at the tt, slow
-and fast corners; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Rows that are not
-met yet and parts that are not built yet are listed in signoff/pending, which `make test` prints.
+`make crossings` runs the short benches once at the crossings of the ranges (doc/crossings.rst); it is not part of CI.
+
+The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 (standard library only) and a Python with the
+klayout module (`$PYTHON_EXE`), GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`.
+`signoff` judges every row of the specification at the tt, slow and fast corners, and DRC, LVS and the extracted CMFB
+loops of the drawn biquad; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Rows that
+are not met yet and parts that are not built yet are listed in signoff/pending, which `make test` prints.
 
 ## 4 Files
 
@@ -130,7 +140,8 @@ met yet and parts that are not built yet are listed in signoff/pending, which `m
 | benches/ | ngspice decks of every bench and their post scripts |
 | rtl/ | PRBS-7 source, Miller coder and the decoder miller_check (SystemVerilog) |
 | tb/ | Icarus benches that write the stimulus and decode a sampled rx_out |
-| tools/ | loop-gain and settling measurements |
+| tools/ | loop-gain and settling measurements, and the loop break of an extracted biquad |
 | tests/ | tests of every measurement the project writes, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the configurations of the chain and of the drawn biquad, the locked limits and the pending list |
+| crossings/ | the configuration that adds the crossing corners for `make crossings` |
+| doc/ | design review table, crossings, design notes and the layout picture |
