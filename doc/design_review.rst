@@ -6,14 +6,15 @@ design_review.rst    review findings on the amrx architecture
 ==========
 
 The architecture was reviewed twice before any circuit was drawn, by reading
-and by arithmetic on the kit's model values. Every finding below was checked
-against the architecture, and the design carries its fix. The table gives the failing case,
+and by arithmetic on the kit's model values. Every finding of those two reviews was
+checked against the architecture, and the design carries its fix. The table gives the failing case,
 its severity, the fix, and the row, test or run that covers it. Rows named in
 the last column are signoff rows of signoff/amrx.toml or its locked limits.
 Rows D1 to D3 come from the review of the first cut of the whole chain.
 Rows C1 to C3 come from a review of the later changes to the servo's input
 stage, the trim pins and the slicer by a reviewer who had no part in them,
-who worked by reading and by scratch simulations of single cases.
+who worked by reading and by scratch simulations of single cases. Where the
+fix column of a later row gives none, the finding is open.
 
 .. list-table::
    :header-rows: 1
