@@ -117,6 +117,55 @@ current is 25 mA unless a range over 15, 25 and 35 mA is given.
      - 60.6 / 74.8 / 84.1
      - 58.6 / 70.4 / 82.7
 
+The slicer alone and the bias start-up gave the following figures, without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_cold
+     - ff_hot_low
+     - tt_wcs
+     - tt_bcs
+   * - slicer trip points (mV)
+     -
+     - +1.26 / -1.26
+     - +0.83 / -0.83
+     - +1.23 / -1.23
+     - +0.98 / -0.98
+     - +1.05 / -1.06
+   * - slicer delay (ns)
+     - at most 30
+     - 18.1
+     - 13.3
+     - 15.3
+     - 16.4
+     - 14.5
+   * - slicer output edges, ramp / 80 MHz ripple
+     - 2 / 2
+     - 2 / 2
+     - 2 / 2
+     - 2 / 2
+     - 2 / 2
+     - 2 / 2
+   * - slicer current (uA)
+     - at most 150
+     - 74.4
+     - 82.8
+     - 101.0
+     - 71.6
+     - 86.1
+   * - start-up after a 1 / 100 us ramp (us)
+     - at most 10
+     - 1.42 / 0
+     - 0.54 / 0
+     - 0.11 / 0
+     - 1.20 / 0
+     - 0.88 / 0
+
 3 Findings
 ==========
 
