@@ -108,15 +108,18 @@ signoff: all
 
 test: unit signoff
 
-# once, outside CI, at the default codes; the logs are read into
-# doc/crossings.rst
-CROSSING_BENCHES := ac sense loops startup slicer
+# once, outside CI, at the default codes and without mismatch; the logs are
+# read into doc/crossings.rst
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,tt_wcs,tt_bcs
+CROSSING_SIM     := signoff sim crossings/amrx_crossings.toml
 
 crossings: all | build/crossings
-	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/amrx_crossings.toml $$bench --corner $(CROSSING_CORNERS) \
-	        --at gain_code=1 > build/crossings/$$bench.log 2>&1; \
+	for bench in ac sense loops; do \
+	    $(CROSSING_SIM) $$bench --corner $(CROSSING_CORNERS) --at gain_code=1 > build/crossings/$$bench.log 2>&1; \
+	    echo "$$bench: exit $$?"; tail -n 12 build/crossings/$$bench.log; \
+	done
+	for bench in startup slicer; do \
+	    $(CROSSING_SIM) $$bench --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/$$bench.log 2>&1; \
 	    echo "$$bench: exit $$?"; tail -n 12 build/crossings/$$bench.log; \
 	done
 
