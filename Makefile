@@ -118,10 +118,10 @@ crossings: all | build/crossings
 	    $(CROSSING_SIM) $$bench --corner $(CROSSING_CORNERS) --at gain_code=1 > build/crossings/$$bench.log 2>&1; \
 	    echo "$$bench: exit $$?"; tail -n 12 build/crossings/$$bench.log; \
 	done
-	for bench in startup slicer; do \
-	    $(CROSSING_SIM) $$bench --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/$$bench.log 2>&1; \
-	    echo "$$bench: exit $$?"; tail -n 12 build/crossings/$$bench.log; \
-	done
+	$(CROSSING_SIM) startup --corner $(CROSSING_CORNERS) > build/crossings/startup.log 2>&1; \
+	    echo "startup: exit $$?"; tail -n 12 build/crossings/startup.log
+	$(CROSSING_SIM) slicer --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/slicer.log 2>&1; \
+	    echo "slicer: exit $$?"; tail -n 12 build/crossings/slicer.log
 
 clean:
 	rm -rf build
