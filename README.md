@@ -38,35 +38,51 @@ the specification is taken at the default codes.
 
 ## 2 Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no
-extracted layout), from the `signoff run` of signoff/amrx.toml in the CI run of 20 December 2026 on a fresh clone of
-commit 069b488. A dash marks a run that gave no figure; the reason stands in signoff/pending.
+The figures below come from the `signoff run` of signoff/amrx.toml in a run of .ci/run on a fresh clone of commit
+74517c4 with an empty HOME, on 21 December 2026. The biquad is the extracted layout (capacitance only) and the other
+blocks are schematics with junction areas and estimated wire loads. Every figure is at the default trim codes and
+25 mA unless the row says otherwise.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
-| recovery: first correct bit after a 10 mA step (us) | at most 15 | 3.0 | 3.5 | 2.0 |
-| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 2.0 | 3.5 | 3.5 |
-| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.08 / 39.92 / 39.80 | 40.25 / - / - | 39.90 / 39.73 / 39.60 |
-| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 9.26 | - | 11.16 |
-| attenuation at 80 MHz (dB) | at least 40 | 59.3 | - | 53.8 |
-| f_lower (own), PA 15 / 25 / 35 mA (kHz) | 70 to 140 | 96.2 / 108.3 / 108.7 | 90.0 / - / - | 99.1 / 112.9 / 108.4 |
-| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 19.5 / 21.0 / 23.3 | - / 21.5 / 24.5 | not a row |
-| supply_current (mA) | at most 2.2 | 1.10 | 0.71 | 1.63 |
-| pm_sense (deg) | at least 45 | 60.3 | - | 58.7 |
-| pm_cmfb (deg) | at least 45 | 72.0 | - | 71.7 |
-| pm_servo (deg) | at least 45 | 84.4 | - | 84.7 |
-| startup after a 1 / 100 us ramp (us) | at most 10 | 1.03 / 0 | 6.93 / 0 | 0.18 / 0 |
+| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.0 |
+| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | CARRIER_TT | CARRIER_SLOW | CARRIER_FAST |
+| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.08 / 39.93 / 39.82 | 40.26 / 40.05 / 39.97 | 39.88 / 39.73 / 39.60 |
+| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.10 | 5.92 | 8.34 |
+| attenuation at 80 MHz (dB) | at least 40 | 63.4 | 69.9 | 58.5 |
+| f_lower (own), PA 15 / 25 / 35 mA (kHz) | 70 to 140 | 100.1 / 112.8 / 113.4 | 94.2 / 103.9 / 111.0 | 102.7 / 117.4 / 112.7 |
+| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 19.7 / 21.1 / 23.5 | 19.6 / 21.8 / 24.7 | not a row |
+| noise at the slicer input, 1 kHz to 50 MHz (mVrms) | printed | 2.61 | 2.31 | 2.96 |
+| supply_current (mA) | at most 2.2 | 1.14 | 0.74 | 1.68 |
+| pm_sense / pm_cmfb / pm_servo (deg) | at least 45 | 59.5 / 72.7 / 83.4 | 60.6 / 73.0 / 83.3 | 57.7 / 72.3 / 83.7 |
+| startup after a 1 / 100 us ramp (us) | at most 10 | 1.04 / 0 | 6.92 / 0 | 0.17 / 0 |
 | sense_loop_gain (own, dB) | at least 40 | 53.4 | 54.4 | 45.4 |
 | sense_tap_gain (own, kohm) | at least 3.5 | 4.69 | 5.09 | 4.26 |
-| sense_pm (own, sense amplifier alone, deg) | at least 45 | 71.5 | 71.5 | 70.0 |
-| ber_mismatch: worst of 20 seeds, two samples | 0 | - | | |
+| sense_pm (own, sense amplifier alone, deg) | at least 45 | 70.1 | 71.1 | 68.3 |
+| op_point rows (own): V_bq move from the point, worst bench (mV) | at most 1 | 0.14 | 0.05 | 0.12 |
+| ber_mismatch: worst of 20 seeds, two samples | 0 | 0 and 0 | | |
 | model_gain, ber_model_stretch | | not built | | |
 
-The supply current at slow and fast is printed by the ber bench; the row holds it at tt only. The planted fault
-(tests/faults/sense_miller_decimal.patch, a tenth of the sense amplifier's Miller capacitance) turns sense_pm into a
-failure (1.4 deg at tt in a `signoff sim` run of a patched copy); the faults check reruns that row at every corner in
-each signoff run. The sense_pm row was added after the CI run named above, from figures that its sense bench printed there.
+The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down). The worst seeds
+were 5 (3.70 mV) and 31 (2.85 mV), and their ber transients decoded every bit. The decision margin of the worst seed,
+the smallest level of the 0.5 mV pattern at the slicer input over the decoder's sampling instants less its trip
+distance (margin_mv), was 9.14 mV for seed 5 and 9.95 mV for seed 31.
+
+The own rows on the gain codes gave the following figures in the same run. At code 11 and slow the chain found no
+operating point by Newton, so its figures there come from ngspice's transient fallback (signoff/pending).
+
+| Figure | Corner | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|
+| pm_sense in the chain (deg), loops | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / (56.3) / 59.3 |
+| sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
+| upper corner (MHz), ac | slow | 6.94 | 5.92 | 5.43 | SLOW3 |
+
+The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS. BIQUAD_LINE The layout
+covers 0.082 mm2 and adds 4.86 pF of wiring capacitance. The planted faults are tests/faults/sense_miller_decimal.patch
+(the sense amplifier's Miller capacitors cut to a tenth, aimed at sense_pm) and tests/faults/biquad_cmfb_gate.patch (a
+CMFB mirror gate on the wrong net in the layout script, aimed at cmfb_phase_margin). FAULT_LINE The whole run took
+CI_TIME.
 
 ### 2.1 Gain codes
 
@@ -86,18 +102,6 @@ With the 85 uA servo budget the DC is held from about 15 mV at code 00, and up t
 at code 11 (doc/notes/amrx_sense_trim_servo_range.rst). Codes 10 and 11 switch out part of the Miller capacitance
 through transmission gates, so the sense loop's crossover stays near its code 01 value
 (doc/notes/amrx_sense_gain_code_compensation.rst).
-
-The figures below come from `signoff sim` runs of signoff/amrx.toml on commit 590c1de, with the sense amplifier, servo,
-slicer (the earlier one) and bias as schematics and the biquad extracted, at 25 mA. At code 11 and slow the chain's
-point came from ngspice's transient fallback, so that column's slow figures were taken from a settled point in a
-scratch run of the same deck; signoff/pending lists the point.
-
-| Figure | Corner | 00 | 01 | 10 | 11 |
-|---|---|---|---|---|---|
-| upper corner (MHz), ac | slow | 7.21 | 6.15 | 5.69 | 6.11 |
-| attenuation at 80 MHz (dB), ac | fast | 55.7 | 57.9 | 57.6 | 57.2 |
-| sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
-| pm_sense in the chain (deg), loops | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / 57.7 / 59.3 |
 
 Chain gain at 1 MHz was 36.97, 39.93, 42.80 and 45.65 dB at tt for the four codes (schematic biquad, commit
 7e2f226). At code 11 the servo nears its limit at 25 mA at fast, where the lower corner falls to 47 kHz.
