@@ -47,7 +47,7 @@ blocks are schematics with junction areas and estimated wire loads. Every figure
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
 | recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.0 |
-| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | CARRIER_TT | CARRIER_SLOW | CARRIER_FAST |
+| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 0.5 | 3.5 | 3.0 |
 | gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.08 / 39.93 / 39.82 | 40.26 / 40.05 / 39.97 | 39.88 / 39.73 / 39.60 |
 | bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.10 | 5.92 | 8.34 |
 | attenuation at 80 MHz (dB) | at least 40 | 63.4 | 69.9 | 58.5 |
@@ -70,13 +70,14 @@ the smallest level of the 0.5 mV pattern at the slicer input over the decoder's 
 distance (margin_mv), was 9.14 mV for seed 5 and 9.95 mV for seed 31.
 
 The own rows on the gain codes gave the following figures in the same run. At code 11 and slow the chain found no
-operating point by Newton, so its figures there come from ngspice's transient fallback (signoff/pending).
+operating point by Newton. The loops bench there took its point from ngspice's transient fallback (its figure is in
+parentheses), and the ac bench found none (signoff/pending).
 
 | Figure | Corner | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|
 | pm_sense in the chain (deg), loops | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / (56.3) / 59.3 |
 | sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
-| upper corner (MHz), ac | slow | 6.94 | 5.92 | 5.43 | SLOW3 |
+| upper corner (MHz), ac | slow | 6.94 | 5.92 | 5.43 | no point |
 
 The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS. BIQUAD_LINE The layout
 covers 0.082 mm2 and adds 4.86 pF of wiring capacitance. The planted faults are tests/faults/sense_miller_decimal.patch
