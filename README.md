@@ -79,11 +79,15 @@ parentheses), and the ac bench found none (signoff/pending).
 | sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
 | upper corner (MHz), ac | slow | 6.94 | 5.92 | 5.43 | no point |
 
-The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS. BIQUAD_LINE The layout
-covers 0.082 mm2 and adds 4.86 pF of wiring capacitance. The planted faults are tests/faults/sense_miller_decimal.patch
-(the sense amplifier's Miller capacitors cut to a tenth, aimed at sense_pm) and tests/faults/biquad_cmfb_gate.patch (a
-CMFB mirror gate on the wrong net in the layout script, aimed at cmfb_phase_margin). FAULT_LINE The whole run took
-CI_TIME.
+The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS. Its CMFB loops, simulated
+on the extracted netlist with the real servo and slicer as loads, have 82.8, 81.8 and 83.3 deg of phase margin at tt,
+slow and fast (`signoff run signoff/amrx_biquad.toml` on commit a9be22c, SIGNOFF PASS). The layout covers 0.082 mm2
+and adds 4.86 pF of wiring capacitance. The planted faults are tests/faults/sense_miller_decimal.patch (the sense
+amplifier's Miller capacitors cut to a tenth, aimed at sense_pm) and tests/faults/biquad_cmfb_gate.patch (a CMFB
+mirror gate on the wrong net in the layout script, aimed at cmfb_phase_margin). The faults check caught the first in
+that run (sense_pm fails) and the second in the biquad run. The `signoff run` of signoff/amrx.toml took 4505 s in that
+run; its verdict was SIGNOFF FAIL, because the row bandwidth_gain_codes had no figure at code 11 and slow and was not
+yet in signoff/pending, which now lists it. Its other failures were all on the pending list.
 
 ### 2.1 Gain codes
 
