@@ -22,7 +22,7 @@ STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists layout sim test unit signoff crossings clean
+.PHONY: all netlists layout picture sim test unit signoff crossings clean
 all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
@@ -89,6 +89,10 @@ $(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the committed picture of the layout, remade by hand after a layout change
+picture: $(LAYOUT) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/amrx_biquad_layout.png
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -145,7 +145,7 @@ are not met yet and parts that are not built yet are listed in signoff/pending, 
 |---|---|
 | xschem/ | leaf cells as xschem schematics, the reason for each size beside the device |
 | spice/ | the biquad and the top level as hand-written SPICE |
-| layout/ | the Magic script of the biquad core and its GDS fix-up; `make layout` writes build/layout/amrx_biquad.gds |
+| layout/ | the Magic script of the biquad core, its GDS fix-up and the picture script; `make layout` writes build/layout/amrx_biquad.gds, and `make picture` writes doc/amrx_biquad_layout.png from it |
 | benches/ | ngspice decks of every bench and their post scripts |
 | rtl/ | PRBS-7 source, Miller coder and the decoder miller_check (SystemVerilog) |
 | tb/ | Icarus benches that write the stimulus and decode a sampled rx_out |
