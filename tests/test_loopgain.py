@@ -101,6 +101,18 @@ class LoopGain(unittest.TestCase):
             line = [l for l in result.stdout.splitlines() if l.startswith("pm_cmfb_deg")][0]
             self.assertAlmostEqual(float(line.split("=")[1]), poor_margin, delta=0.02)
 
+    def test_bare_name_prints_bare_figures_either_order(self):
+        good = write(os.path.join(self.folder, "good"), two_pole(1000, 1e3, 1e7))
+        poor = write(os.path.join(self.folder, "poor"), two_pole(1000, 1e3, 1e5))
+        poor_margin = self.margin_of(two_pole(1000, 1e3, 1e5))
+        for order in ((good, poor), (poor, good)):
+            result = run(["python3", "tools/loopgain.py"] + [f"={path}" for path in order])
+            self.assertEqual(result.returncode, 0, result.stderr)
+            lines = dict(l.split(" = ") for l in result.stdout.splitlines())
+            self.assertEqual(sorted(lines), ["lf_gain_db", "pm_deg"])
+            self.assertAlmostEqual(float(lines["pm_deg"]), poor_margin, delta=0.02)
+            self.assertAlmostEqual(float(lines["lf_gain_db"]), 60.0, delta=0.1)
+
     def test_no_crossing_fails(self):
         pair = write(os.path.join(self.folder, "loop"), two_pole(1000, 1e3, 1e6), stop=1e4)
         result = run(["python3", "tools/loopgain.py", f"sense={pair}"])
