@@ -29,31 +29,48 @@ filter capacitor is needed (see section 3).
 2 Results
 ---------
 
-The following table gives the slicer bench (benches/slicer.sp, signoff
+The following tables give the slicer bench (benches/slicer.sp, signoff
 configuration amrx, bench slicer) on the schematic, from
-``signoff sim signoff/amrx.toml slicer --corner tt,slow,fast`` and, for the
-seeds, ``signoff sim signoff/amrx.toml slicer --corner tt --samples 40``
-(seeds 1 to 40). Trip points and offset are differential at the slicer's pins.
-The supply current excludes the 10 uA that the bias block sends into ib.
+``signoff sim signoff/amrx.toml slicer --corner tt,slow,fast -j 2``, which
+also drew seeds 1 to 40 at each corner for the rows with samples. Trip points
+and offset are differential at the slicer's pins. The supply current excludes
+the 10 uA that the bias block sends into ib.
 
-============================  =======  =======  =======  =================
-Figure                        tt       slow     fast     tt, 40 seeds
-============================  =======  =======  =======  =================
-trip_up_mv                    1.01     1.01     1.07     -0.38 to 2.76
-trip_down_mv                  -1.01    -1.01    -1.07    -2.38 to 0.52
-hysteresis_mv                 2.03     2.01     2.14     1.73 to 2.47
-offset_mv                     0.00     0.00     0.00     -1.38 to 1.64
-trip_mv                       1.01     1.01     1.07     1.14 to 2.76
-delay_ns                      15.4     18.6     13.8     15.5 to 18.9
-idd_ua                        78.2     53.3     112.0    74.1 to 82.7
-edges_ripple                  2        2        2        2
-============================  =======  =======  =======  =================
+The first table holds the corners without mismatch.
 
-The offset has a standard deviation of 0.75 mV over the 40 seeds. The worst
-seed (24) trips at +2.76 and +0.52 mV. The trip points come from a ramp of
-2 mV/us, which reads them 0.15 to 0.2 mV wider than a DC sweep because the
-slicer regenerates slowly at a small overdrive. The figures are therefore a
-little pessimistic.
+============================  =======  =======  =======
+Figure                        tt       slow     fast
+============================  =======  =======  =======
+trip_up_mv                    1.01     1.01     1.07
+trip_down_mv                  -1.01    -1.01    -1.07
+hysteresis_mv                 2.03     2.01     2.14
+offset_mv                     0.00     0.00     0.00
+trip_mv                       1.01     1.01     1.07
+delay_ns                      15.4     18.6     13.8
+idd_ua                        78.2     53.3     111.9
+edges_ramp, edges_ripple      2, 2     2, 2     2, 2
+============================  =======  =======  =======
+
+The second table holds the range over seeds 1 to 40 at each corner.
+
+============================  ==============  ==============  ==============
+Figure                        tt              slow            fast
+============================  ==============  ==============  ==============
+trip_up_mv                    -0.38 to 2.76   -0.33 to 2.75   -0.37 to 2.75
+trip_down_mv                  -2.39 to 0.52   -2.34 to 0.43   -2.50 to 0.46
+hysteresis_mv                 1.73 to 2.47    1.61 to 2.68    1.87 to 2.49
+offset_mv                     -1.38 to 1.64   -1.34 to 1.59   -1.43 to 1.61
+trip_mv                       1.14 to 2.76    1.12 to 2.75    1.09 to 2.75
+delay_ns                      15.5 to 18.9    18.5 to 22.4    13.6 to 16.9
+idd_ua                        74.1 to 82.7    49.5 to 57.2    108.0 to 116.6
+edges_ramp, edges_ripple      2, 2            2, 2            2, 2
+============================  ==============  ==============  ==============
+
+The offset has a standard deviation of 0.75 to 0.78 mV over the 40 seeds.
+The worst seed at tt (24) trips at +2.76 and +0.52 mV. The trip points come
+from a ramp of 2 mV/us, which reads them 0.15 to 0.2 mV wider than a DC sweep
+because the slicer regenerates slowly at a small overdrive. The figures are
+therefore a little pessimistic.
 
 The slicer before this change, in the same bench at tt, tripped at +6.13 and
 -6.16 mV with a delay of 56 ns and drew 39 uA. Its delay was set by its own
