@@ -9,9 +9,9 @@ decision stage and the CMOS buffer. The preamplifier is an NMOS pair MP1/MP2
 (48u/1u each, 20 uA, near weak inversion) with cascodes MP1C/MP2C and rppd
 loads of 42 kohm. Its gain is about 10, so the hysteresis stage, whose
 cross-coupled loads are 1.2 times its diode loads, trips at about +-8.5 mV of
-its own input and at +-0.85 mV at the slicer's pins (DC sweep at tt). The offset and the
-hysteresis spread of the second stage are divided by the same gain, so the
-slicer's offset is set by the area of MP1 and MP2 alone.
+its own input and at +-0.85 mV at the slicer's pins (DC sweep at tt). The
+offset and the hysteresis spread of the second stage are divided by the same
+gain, so the slicer's offset is set mostly by the area of MP1 and MP2.
 
 The cascode gates ride on the preamplifier's tail (MB5 into the diode MB6),
 which holds 0.11 to 0.18 V across MP1 and MP2 at the three corners. The load
@@ -21,10 +21,10 @@ tt and 0.55 V at fast. The preamplifier's output common mode therefore stays
 between 0.77 and 0.78 V, inside the range that the hysteresis stage's
 tail-riding cascodes (MB4, M1C, M2C) accept at the slow corner.
 
-The 80 MHz ripple is filtered at the preamplifier's output by its load
-resistors and the capacitance of the cascode drains and of M1 and M2, so it
-reaches the hysteresis stage several times weaker than the data. No separate
-filter capacitor is needed (see section 3).
+The preamplifier's output pole (its load resistors against the cascode drains
+and the gates of M1 and M2) lies ahead of the hysteresis stage and attenuates
+the 80 MHz ripple there. No separate filter capacitor is needed (see
+section 3).
 
 2 Results
 ---------
