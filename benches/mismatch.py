@@ -64,13 +64,24 @@ def figures(text, names):
     return found
 
 
-def nodeset(path):
-    """.nodeset lines for every circuit node of a wrdata dump of an op."""
+def split_lines(path, what):
+    """The non-blank lines of a wrdata file, split into words."""
     try:
         with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
+            return [line.split() for line in handle if line.strip()]
     except OSError as error:
-        raise BenchError(f"no operating point dump: {error}")
+        raise BenchError(f"no {what}: {error}")
+
+
+def agree(seed, v_bq, other, where):
+    """Two decks of one seed must hold the same V_bq within 1 %."""
+    if abs(other - v_bq) > 0.01 * abs(v_bq):
+        raise BenchError(f"seed {seed}: V_bq {v_bq:.6g} V at the point, {other:.6g} V {where}")
+
+
+def nodeset(path):
+    """.nodeset lines for every circuit node of a wrdata dump of an op."""
+    rows = split_lines(path, "operating point dump")
     if len(rows) != 2 or len(rows[0]) != len(rows[1]):
         raise BenchError(f"{path}: expected a header and one row of equal length")
     lines = []
@@ -93,11 +104,7 @@ def sampling_instants(lead_ns, bits, latency_ns=LATENCY_NS):
 
 def record(path):
     """Columns of a wrdata file with one scale and a header line."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"no record: {error}")
+    lines = split_lines(path, "record")
     if len(lines) < 3:
         raise BenchError(f"{path}: too short")
     width = len(lines[0])
@@ -191,8 +198,7 @@ def main():
         sweeps = dict(zip(v_bq, pool.map(sweep, v_bq)))
     results = {}
     for seed, trips in sweeps.items():
-        if abs(trips["v_bq"] - v_bq[seed]) > 0.01 * abs(v_bq[seed]):
-            raise BenchError(f"seed {seed}: V_bq {v_bq[seed]:.6g} V at the point, {trips['v_bq']:.6g} V in the sweep")
+        agree(seed, v_bq[seed], trips["v_bq"], "in the sweep")
         results[seed] = (v_bq[seed], trips["probe_up"], trips["probe_down"])
         print(f"seed {seed}: v_bq = {v_bq[seed] * 1e3:.3f} mV, up {trips['probe_up'] * 1e3:.3f} mV, "
               f"down {trips['probe_down'] * 1e3:.3f} mV, distance {trip_distance(*results[seed]) * 1e3:.3f} mV")
@@ -202,10 +208,8 @@ def main():
     # ber transient at the worst
     folder = os.path.join(directory, f"ber_seed_{seed}")
     output = run_deck("benches/mismatch_ber.sp", folder, reseeded(header, seed), cells, points[seed])
-    v_bq_tran = figures(output, ("v_bq",))["v_bq"]
     v_bq_dc = results[seed][0]
-    if abs(v_bq_tran - v_bq_dc) > 0.01 * abs(v_bq_dc):
-        raise BenchError(f"seed {seed}: V_bq {v_bq_dc:.6g} V in the DC deck, {v_bq_tran:.6g} V in the transient")
+    agree(seed, v_bq_dc, figures(output, ("v_bq",))["v_bq"], "in the transient")
     decoded = subprocess.run(
         ["vvp", "-n", "build/sim/miller_tb.vvp", f"+samples={folder}/rx_out.txt",
          f"+vth={vdd / 2:.4f}", f"+lead_ns={LEAD_NS:.0f}", f"+bits={BITS}"],
