@@ -22,7 +22,7 @@ STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists layout picture sim test unit signoff crossings clean
+.PHONY: all netlists layout picture area sim test unit signoff crossings clean
 all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
@@ -93,6 +93,11 @@ $(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
 # the committed picture of the layout, remade by hand after a layout change
 picture: $(LAYOUT) layout/render.py
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/amrx_biquad_layout.png
+
+# device footprints of every block, for the datasheet's area table
+area: netlists
+	cat $(NETLISTS) spice/amrx.spice | grep -v '^\.include' > build/area.spice
+	python3 tools/device_area.py build/area.spice $(CELLS) amrx | tee build/area.txt
 
 # ----------------------------------------------------------------------------
 # Runs

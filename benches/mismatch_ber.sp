@@ -45,7 +45,11 @@ let step_applied_mv = step_a * ramm * 1e3
 print v_bq ramm step_applied_mv
 
 save v(rx_out) v(bq_p) v(bq_n) v(pattern)
-tran 0.5n 66.8u 0 0.5n
+* 2 ns steps at reltol 1e-3 once the point is found: on 12 us of the ber
+* record this moved V_bq at the sampling instants by at most 0.8 mV against
+* 0.5 ns at 1e-4, and ran 3.4 times faster
+option reltol=1e-3
+tran 0.5n 66.8u 0 2n
 if $?ammeter_ok
   wrdata rx_out.txt v(rx_out)
   set wr_singlescale

@@ -1,6 +1,6 @@
 * amrx mismatch dc: slicer trip points against the servo's residual
 * ============================================================================
-* mismatch_dc.sp     one seed: the probe at both trips, by a slow ramp
+* mismatch_dc.sp     one seed: the probe at both trips, by dc sweeps
 * ============================================================================
 
 .include "header.spice"
@@ -19,24 +19,24 @@ ipa      0 amm_p     {ipa_ma*1e-3}
 rpa      amm_p    0  1k
 
 * probe in series with the slicer's positive input only, so the servo holds
-* V_bq while it moves: down, up, then down at 4 mV/us, where a 30 ns slicer
-* delay costs 0.12 mV
+* V_bq while it moves; swept up from below both trips, then down from above
 xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias 0 vdd 0 vdd amrx_probed
-vprobe   slicer_p bq_p  pwl(0 0 5u -20m 15u 20m 25u -20m)
+vprobe   slicer_p bq_p  dc -20m
 cload    rx_out   0  50f
 
 .control
 set num_threads=1
 
-* a 5 ns step at most: with 25 ns some seeds stopped on a too-small step
-* where the slicer switched
-save v(rx_out) v(slicer_p) v(bq_p) v(bq_n)
-tran 5n 25u 0 5n
-let v_bq = v(bq_p)[0] - v(bq_n)[0]
+save v(rx_out) v(bq_p) v(bq_n)
+op
+let v_bq = v(bq_p) - v(bq_n)
 print v_bq
-let probe = v(slicer_p) - v(bq_p)
-meas tran probe_up find probe when v(rx_out)=$&trip rise=last
-meas tran probe_down find probe when v(rx_out)=$&trip fall=last
-print probe_up probe_down
+
+* each sweep point starts from the one before, so the slicer keeps its state
+* up to the fold; 0.1 mV steps
+dc vprobe -20m 20m 0.1m
+meas dc probe_up when v(rx_out)=$&trip rise=1
+dc vprobe 20m -20m -0.1m
+meas dc probe_down when v(rx_out)=$&trip fall=1
 .endc
 .end

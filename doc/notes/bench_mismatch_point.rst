@@ -15,5 +15,14 @@ dump as .nodeset lines. A log that shows the transient fallback fails the
 bench, and the sweep's V_bq must agree with the op's within 1 %.
 
 Two seeds then stopped on a too-small time step at the instant the slicer
-switched during the sweep, with a 25 ns step limit. A 5 ns limit runs every
-seed, at about 40 s a seed, so the sweeps run three at a time.
+switched during the sweep, with a 25 ns step limit. A 5 ns limit ran every
+seed, at about 40 s a seed on an idle machine and four minutes under the
+load of a whole sign-off run.
+
+The trip points now come from two dc sweeps of the probe in 0.1 mV steps,
+up from -20 mV and down from +20 mV, each point starting from the one before,
+so the slicer holds its state up to the fold. For seed 5 of sample 1 at tt
+(the worst seed of the clean-clone run of commit 74517c4, extracted biquad) sweeps
+in 0.05 mV steps gave trips of 3.475 and 1.825 mV against 3.704 and 1.604 mV from the
+ramp, whose 4 mV/us slope added the slicer's delay to each side, in 35 s
+against 77 s for the ramp on the same loaded machine.
