@@ -22,7 +22,7 @@ STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists layout picture sim test unit signoff crossings clean
+.PHONY: all netlists layout picture plots sim test unit signoff crossings clean
 all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
@@ -93,6 +93,25 @@ $(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
 # the committed picture of the layout, remade by hand after a layout change
 picture: $(LAYOUT) layout/render.py
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/amrx_biquad_layout.png
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+# the machine's python has no matplotlib, so the plots get a venv of their own
+RUN        ?= build/signoff/amrx
+PLOTS_VENV := build/plots/venv
+MATPLOTLIB := matplotlib==3.11.2
+
+$(PLOTS_VENV)/matplotlib.stamp:
+	rm -rf $(PLOTS_VENV)
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --disable-pip-version-check -q $(MATPLOTLIB)
+	touch $@
+
+# the datasheet's plots from the records of a signoff run, into doc/
+plots: $(PLOTS_VENV)/matplotlib.stamp tools/plots.py
+	$(PLOTS_VENV)/bin/python tools/plots.py $(RUN)
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -35,6 +35,12 @@ let f_lower_khz = f_lower / 1e3
 let f_upper_mhz = f_upper / 1e6
 let atten_80m_db = gain_db - gain_80m_db
 print gain_db f_lower_khz f_upper_mhz atten_80m_db
+
+* gain record for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt vdb(h)
+
 * the point must be a DC solution: V_bq holds over a 5 us transient from it
 save v(xdut.bq_p) v(xdut.bq_n)
 tran 10n 5u

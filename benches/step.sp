@@ -46,8 +46,12 @@ meas tran v_bq_start find v_bq at=0
 meas tran v_bq_end avg v_bq from=1u to=1.2u
 let op_drift_mv = abs(v_bq_end - v_bq_start) * 1e3
 print op_drift_mv
+* the decoder reads rx_out.txt as two bare columns, so the names come after it
 if $?ammeter_ok
   wrdata rx_out.txt v(rx_out)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata v_bq.txt v_bq
 end
 .endc
 .end
