@@ -124,6 +124,37 @@ decode. The following f0 figures come from the schematic biquad at tt in the ac 
 | 10 | 19 / 16 | 9.46 | +15.5 % |
 | 11 | 17 / 13 | 10.65 | +30.0 % |
 
+On the extracted biquad the steps are about half as large (-7.8, +9.0 and +15.2 % at tt), because the wiring adds
+fixed capacitance and the bottom-plate tracks of a switched-off segment keep it partly in circuit
+(doc/notes/amrx_biquad_trim_bottom_plate.rst).
+
+### 2.3 Corner tuning
+
+The tune bench searches the fc_trim codes at each corner for the one that brings the biquad's f0 closest to its f0 at
+tt and code 01, with ties going to code 01. f0 is the frequency at which the biquad's output lags its input pins by
+90 degrees more than at 1 kHz. The biquad is simulated alone, driven from vcm through 0.5 kohm of rppd (the sense
+amplifier's output resistance), with the servo and slicer inputs as its load. The target is simulated again in every
+run, from a copy of the corner's header with the typical models, temperature and supply. The following figures come
+from `signoff sim signoff/amrx.toml tune --corner tt,slow,fast -j 1` on commit ac35dca, extracted biquad.
+
+| Corner | f0, code 00 / 01 / 10 / 11 (MHz) | Target (MHz) | Code | f0 error |
+|---|---|---|---|---|
+| tt | 5.692 / 6.177 / 6.735 / 7.116 | 6.177 | 01 | 0 % |
+| slow | 4.759 / 5.193 / 5.692 / 6.040 | 6.177 | 11 | -2.2 % |
+| fast | 6.739 / 7.266 / 7.875 / 8.280 | 6.177 | 00 | +9.1 % |
+
+The project's row tuned_f0 holds the error within 10 % at every corner.
+
+### 2.4 Plots
+
+The datasheet's plots are made by tools/plots.py from the records of a signoff run (`make plots`). Figure 1
+(doc/plot_gain.png) is the chain's gain from the ammeter drop to the slicer input at 25 mA and the default codes,
+from the ac bench's records of `signoff sim signoff/amrx.toml ac --corner tt,slow,fast` on commit ac35dca, extracted
+biquad. The step recovery (doc/plot_step.png) and the model's bit errors against step size (doc/plot_ber.png) are
+drawn by the same script from a whole run, which must hold the step bench's and the model bench's records.
+
+![Figure 1: chain gain at tt, slow and fast](doc/plot_gain.png)
+
 ## 3 Use
 
 Two commands set the project up and check it, from the project's root:
@@ -132,8 +163,10 @@ Two commands set the project up and check it, from the project's root:
     make test    # what CI runs: netlists, layout, stimuli, measurement tests, then signoff on each configuration
 
 `make crossings` runs the short benches once at the crossings of the ranges (doc/crossings.rst); it is not part of CI.
+`make plots` draws the datasheet's plots from the signoff run in build/signoff/amrx, or from another run given as
+`RUN=path`. It fails, naming the file, where a record it needs is missing or garbled.
 
-The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 (standard library only) and a Python with the
+The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 (standard library only, except `make plots`, which installs matplotlib from PyPI into a venv under build/) and a Python with the
 klayout module (`$PYTHON_EXE`), GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`.
 `signoff` judges every row of the specification at the tt, slow and fast corners, and DRC, LVS and the extracted CMFB
 loops of the drawn biquad; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Rows that
@@ -149,8 +182,8 @@ are not met yet and parts that are not built yet are listed in signoff/pending, 
 | benches/ | ngspice decks of every bench and their post scripts |
 | rtl/ | PRBS-7 source, Miller coder and the decoder miller_check (SystemVerilog) |
 | tb/ | Icarus benches that write the stimulus and decode a sampled rx_out |
-| tools/ | loop-gain and settling measurements, and the loop break of an extracted biquad |
+| tools/ | loop-gain and settling measurements, the loop break of an extracted biquad, and the datasheet's plots |
 | tests/ | tests of every measurement the project writes, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations of the chain and of the drawn biquad, the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners for `make crossings` |
-| doc/ | design review table, crossings, design notes and the layout picture |
+| doc/ | design review table, crossings, design notes, the layout picture and the plots |
