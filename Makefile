@@ -22,7 +22,7 @@ STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
 
-.PHONY: all netlists layout picture area sim test unit signoff crossings clean
+.PHONY: all netlists layout picture area plots sim test unit signoff crossings clean
 all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
@@ -98,6 +98,25 @@ picture: $(LAYOUT) layout/render.py
 area: netlists
 	cat $(NETLISTS) spice/amrx.spice | grep -v '^\.include' > build/area.spice
 	python3 tools/device_area.py build/area.spice $(CELLS) amrx | tee build/area.txt
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+# the machine's python has no matplotlib, so the plots get a venv of their own
+RUN        ?= build/signoff/amrx
+PLOTS_VENV := build/plots/venv
+MATPLOTLIB := matplotlib==3.11.2
+
+$(PLOTS_VENV)/matplotlib.stamp:
+	rm -rf $(PLOTS_VENV)
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --disable-pip-version-check -q $(MATPLOTLIB)
+	touch $@
+
+# the datasheet's plots from the records of a signoff run, into doc/
+plots: $(PLOTS_VENV)/matplotlib.stamp tools/plots.py
+	$(PLOTS_VENV)/bin/python tools/plots.py $(RUN)
 
 # ----------------------------------------------------------------------------
 # Runs
