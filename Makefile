@@ -21,11 +21,13 @@ OPENED   := build/bench/biquad_open.inc
 STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
+MODEL    := build/sim/amrx_model.vvp
 
-.PHONY: all netlists layout picture sim test unit signoff crossings clean
-all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT)
+.PHONY: all netlists layout model picture sim test unit signoff crossings clean
+all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT) $(MODEL)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
+model: $(MODEL)
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -77,6 +79,14 @@ build/stim/step.inc: build/sim/miller_stim.vvp | build/stim
 
 build/stim/carrier.inc: build/sim/miller_stim.vvp | build/stim
 	vvp -n $< +bits=50 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# the runner drives the same encoder and decoder as the transistor benches
+$(MODEL): $(wildcard model/*.sv) rtl/prbs7.sv rtl/miller_encoder.sv rtl/miller_check.sv | build/sim
+	$(IVERILOG) -s amrx_model_tb -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Layout
