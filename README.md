@@ -149,6 +149,7 @@ are not met yet and parts that are not built yet are listed in signoff/pending, 
 | benches/ | ngspice decks of every bench and their post scripts |
 | rtl/ | PRBS-7 source, Miller coder and the decoder miller_check (SystemVerilog) |
 | tb/ | Icarus benches that write the stimulus and decode a sampled rx_out |
+| model/ | the real-number model of the chain and its runner (doc/notes/model_structure.rst); `make model` writes build/sim/amrx_model.vvp |
 | tools/ | loop-gain and settling measurements, and the loop break of an extracted biquad |
 | tests/ | tests of every measurement the project writes, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations of the chain and of the drawn biquad, the locked limits and the pending list |
