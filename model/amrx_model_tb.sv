@@ -342,7 +342,7 @@ module amrx_model_tb;
 
             if (sine_mode && step > measure_from)
                 accumulate(step * STEP_NS, model.v_bq());
-            if (record_file != 0 && step % decimation == 0)
+            if (record_file != 0 && step % decimation == 0 && step <= steps)
                 $fwrite(record_file, "%.4e %.6e %0d\n", step * STEP_NS * 1e-9, model.v_bq(), model.rx);
         end
         #(STEP_NS);

@@ -2,12 +2,12 @@
 # test_model.py       chain model against known answers, runner failures
 # ============================================================================
 
-import cmath
 import math
 import os
+import tempfile
 import unittest
 
-from common import BUILD, CASES, ROOT, run
+from common import BUILD, CASES, level_at, pattern_changes, run
 
 MODEL = os.path.join(BUILD, "sim", "amrx_model.vvp")
 PARAMS = os.path.join(CASES, "model_params.txt")
@@ -68,6 +68,26 @@ class Model(unittest.TestCase):
         self.assertEqual(found["bits_checked"], 40)
         self.assertEqual(found["bit_errors"], 0)
         self.assertNotIn("first_bit_us", found)
+
+    def test_pattern_is_the_benches_own(self):
+        # rx_out against the ber bench's PWL from the first preamble edge, with
+        # the sampling instants and latency allowance of the decoder
+        changes = pattern_changes(os.path.join(BUILD, "stim", "ber.inc"))
+        record = os.path.join(tempfile.mkdtemp(prefix="model_"), "record.txt")
+        result, found = figures("+bits=127", "+step_mv=0.5", f"+record={record}")
+        self.assert_ran(result)
+        with open(record) as handle:
+            rows = [(float(time), int(rx)) for time, _, rx in (line.split() for line in handle)]
+        self.assertLessEqual(len(rows), 20000)
+        wrong = 0
+        index = 0
+        for half in range(-8, 254):
+            time = 3e-6 + half * 250e-9 + 125e-9 + 100e-9
+            while index + 1 < len(rows) and rows[index + 1][0] <= time:
+                index += 1
+            wrong += rows[index][1] != level_at(changes, time - 100e-9)
+        self.assertEqual(wrong, 0)
+        self.assertEqual(found["bit_errors"], 0)
 
     def test_recovery_after_pa_steps(self):
         result, found = figures("+bits=100", "+step_mv=0.5", "+step_ma=10", "+step_a=0", "+step_b=50")
