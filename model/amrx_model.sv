@@ -87,6 +87,7 @@ module amrx_model;
             node[SENSE_NOISE]  = sigma[SENSE_SIGMA] * $dist_normal(seed, 0, 1000000) * 1e-6;
             node[BIQUAD_NOISE] = sigma[BIQUAD_SIGMA] * $dist_normal(seed, 0, 1000000) * 1e-6;
         end
+        // ammeter.drop() written out, one call less a step
         node[DROP] = ammeter.resistance * ammeter_current;
         sense.step(node[DROP] + node[SENSE_NOISE], node[TAP_CURRENT], node[SENSE_OUT]);
         biquad.step(node[SENSE_OUT], node[BIQUAD_NOISE], node[V_BQ]);

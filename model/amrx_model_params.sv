@@ -23,7 +23,6 @@ module amrx_model_params;
     };
     real values [COUNT];
     bit  given  [COUNT];
-    string source;
 
     function int index_of(input string name);
         for (int i = 0; i < COUNT; i++)
@@ -66,7 +65,6 @@ module amrx_model_params;
         real value;
         bit good;
 
-        source = path;
         for (i = 0; i < COUNT; i++) given[i] = 1'b0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "amrx_model: cannot read %s", path);
