@@ -30,7 +30,8 @@ module amrx_model_slicer;
         c[STEP_NS]  = step_s * 1e9;
     endtask
 
-    // between the trip points the input alone does not say; take the nearer side
+    // either level holds between the trip points, and the preamble sets it
+    // before bit 0 as in the transistor benches
     task start(input real v_bq);
         decision = v_bq > (c[UP] + c[DOWN]) / 2.0;
         rx = decision;
