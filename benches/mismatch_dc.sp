@@ -33,7 +33,9 @@ let v_bq = v(bq_p) - v(bq_n)
 print v_bq
 
 * each sweep point starts from the one before, so the slicer keeps its state
-* up to the fold; 0.1 mV steps
+* up to the fold; 0.1 mV steps. Newton needs more than the default 50
+* iterations to cross the fold: seed 21 stopped there with itl2 at 50
+option itl2=400
 dc vprobe -20m 20m 0.1m
 meas dc probe_up when v(rx_out)=$&trip rise=1
 dc vprobe 20m -20m -0.1m

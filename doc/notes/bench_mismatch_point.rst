@@ -26,3 +26,10 @@ so the slicer holds its state up to the fold. For seed 5 of sample 1 at tt
 in 0.05 mV steps gave trips of 3.475 and 1.825 mV against 3.704 and 1.604 mV from the
 ramp, whose 4 mV/us slope added the slicer's delay to each side, in 35 s
 against 77 s for the ramp on the same loaded machine.
+
+In the first run of the sweeps on both samples at tt (`signoff sim
+signoff/amrx.toml mismatch --corner tt --samples 2` on commit 6752e83), seed 21
+stopped at the fold of its down sweep: Newton did not converge within the
+default 50 iterations of a dc point, and ngspice's recovery from scratch
+failed there. With itl2 = 400 the same deck crossed the fold and gave trips of
+0.45 and -0.95 mV. The sweep sets itl2 = 400.
