@@ -263,10 +263,10 @@ C {lab_pin.sym} 3580 -500 0 0 {name=l154 lab=a1}
 C {lab_pin.sym} 3620 -470 0 1 {name=l155 lab=sb}
 C {lab_pin.sym} 3620 -500 0 1 {name=l156 lab=vss}
 T {W=80u L=0.5u  matched to M15} 3780 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -300 0 0 {name=R3 w=0.5e-6 l=52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 -300 0 0 {name=R3 w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -330 0 1 {name=l157 lab=sa}
 C {lab_pin.sym} 3600 -270 0 1 {name=l158 lab=sb}
-T {W=0.5u L=52u  27k degeneration, gm_VI about 55 uS with the larger tails} 3780 -310 0 0 0.2 0.2 {}
+T {W=0.5u L=45u  23k degeneration, gm_VI about 55 uS} 3780 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=M17 l=4u w=4.25u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -130 0 1 {name=l159 lab=ta}
 C {lab_pin.sym} 3580 -100 0 0 {name=l160 lab=it}
