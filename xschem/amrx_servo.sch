@@ -243,13 +243,13 @@ C {lab_pin.sym} 2720 670 0 1 {name=l141 lab=it}
 C {lab_pin.sym} 2680 700 0 0 {name=l142 lab=vct}
 C {lab_pin.sym} 2720 730 0 1 {name=l143 lab=itk}
 C {lab_pin.sym} 2720 700 0 1 {name=l144 lab=vss}
-T {W=12u L=0.5u  a quarter of M17C for a quarter of the current, same Vds as the tails} 2880 690 0 0 0.2 0.2 {}
+T {W=12u L=0.5u  half of M17C for half the current, same Vds as the tails} 2880 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 900 0 0 {name=MT0 l=4u w=4.25u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 870 0 1 {name=l145 lab=itk}
 C {lab_pin.sym} 2680 900 0 0 {name=l146 lab=it}
 C {lab_pin.sym} 2720 930 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 2720 900 0 1 {name=l148 lab=vss}
-T {W=4.25u L=4u x3  3 units of M17, tails run at four times the reference} 2880 890 0 0 0.2 0.2 {}
+T {W=4.25u L=4u x3  3 units of M17, tails run at twice the reference} 2880 890 0 0 0.2 0.2 {}
 T {---- voltage to current ----} 3540 -880 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -700 0 0 {name=M15 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -730 0 1 {name=l149 lab=qa}
@@ -263,34 +263,34 @@ C {lab_pin.sym} 3580 -500 0 0 {name=l154 lab=a1}
 C {lab_pin.sym} 3620 -470 0 1 {name=l155 lab=sb}
 C {lab_pin.sym} 3620 -500 0 1 {name=l156 lab=vss}
 T {W=80u L=0.5u  matched to M15} 3780 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -300 0 0 {name=R3 w=0.5e-6 l=57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 -300 0 0 {name=R3 w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -330 0 1 {name=l157 lab=sa}
 C {lab_pin.sym} 3600 -270 0 1 {name=l158 lab=sb}
-T {W=0.5u L=57u  30k degeneration, gm_VI about 55 uS with the doubled tails} 3780 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=M17 l=4u w=4.25u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {W=0.5u L=45u  23k degeneration, gm_VI about 55 uS} 3780 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=M17 l=4u w=4.25u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -130 0 1 {name=l159 lab=ta}
 C {lab_pin.sym} 3580 -100 0 0 {name=l160 lab=it}
 C {lab_pin.sym} 3620 -70 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 3620 -100 0 1 {name=l162 lab=vss}
-T {W=4.25u L=4u x12  tail from it, not ib, limit 10x the tail, margin for code 11} 3780 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=M18 l=4u w=4.25u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {W=4.25u L=4u x6  6.3 to 7.0 uA tail from it, not ib, limit 108 to 137 uA} 3780 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=M18 l=4u w=4.25u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 70 0 1 {name=l163 lab=tb}
 C {lab_pin.sym} 3580 100 0 0 {name=l164 lab=it}
 C {lab_pin.sym} 3620 130 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 3620 100 0 1 {name=l166 lab=vss}
-T {W=4.25u L=4u x12  matched to M17} 3780 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=M17C l=0.5u w=48u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=4.25u L=4u x6  matched to M17} 3780 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=M17C l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 1 {name=l167 lab=sa}
 C {lab_pin.sym} 3580 300 0 0 {name=l168 lab=vct}
 C {lab_pin.sym} 3620 330 0 1 {name=l169 lab=ta}
 C {lab_pin.sym} 3620 300 0 1 {name=l170 lab=vss}
-T {W=48u L=0.5u  cascode holds the tail Vds at 0.1 V} 3780 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 500 0 0 {name=M18C l=0.5u w=48u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W=24u L=0.5u  cascode holds the tail Vds at 0.1 V} 3780 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 500 0 0 {name=M18C l=0.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 470 0 1 {name=l171 lab=sb}
 C {lab_pin.sym} 3580 500 0 0 {name=l172 lab=vct}
 C {lab_pin.sym} 3620 530 0 1 {name=l173 lab=tb}
 C {lab_pin.sym} 3620 500 0 1 {name=l174 lab=vss}
-T {W=48u L=0.5u  cascode holds the tail Vds at 0.1 V} 3780 490 0 0 0.2 0.2 {}
+T {W=24u L=0.5u  cascode holds the tail Vds at 0.1 V} 3780 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 700 0 0 {name=M19 l=4u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 670 0 1 {name=l175 lab=vdd}
 C {lab_pin.sym} 3580 700 0 0 {name=l176 lab=qa}
