@@ -75,7 +75,9 @@ No.  Change                                          Corner  Result             
 8    attempt 7 and rshunt=1e12                       slow    fallback, drift 79.0 mV                     dropped
 9    attempt 7 and dc ipa 15m 25m 2.5m before op     slow    sweep lost the point after 15 mA, op        dropped
                                                              took the fallback, drift 79.0 mV
-10   attempt 6 and R3 at 52 um (27 kohm)             all     section 4                                   open
+10   attempt 6 and R3 at 52 um (27 kohm)             slow    ac as attempt 6, loops fallback 72.2 mV     dropped
+11   tails M17, M18 at m=12, cascodes M17C, M18C     slow    code 11 converged in both benches, but      dropped
+     at 48 um, R3 at 57 um (30 kohm)                         code 01 at 15 mA fell back (section 5)
 ===  ==============================================  ======  ==========================================  =======
 
 Raising the source headroom (attempt 1) did not help Newton, and at fast
@@ -87,10 +89,16 @@ the tail cascodes were widened to 36 um in attempt 6 to keep them at the
 density of the 12 um diode cascode MT0C
 (amrx_servo_tail_cascode_density.rst). The larger tails raise the
 voltage-to-current transconductance by about 11 %, so attempt 10 lengthens
-R3 from 45 to 52 um to bring it and the lower corner back.
+R3 from 45 to 52 um to bring it and the lower corner back. That was still
+not enough margin for the loops bench, whose Newton path differs from the
+ac bench's. Attempt 11 doubles the tails (four times the reference, a
+limit of about 220 to 270 uA), widens the tail cascodes to 48 um for the
+density of MT0C, and lengthens R3 to 57 um, where the voltage-to-current
+transconductance is within a few percent of its old value. With it both
+benches find the point at code 11 and slow.
 
-4 Signoff runs
---------------
+4 Signoff runs of attempts 6 and 10
+-----------------------------------
 
 Attempt 6 was committed as 45d7279 and attempt 10 as f30fc91. The runs
 were these, each with ``-j 1`` or ``-j 2``:
@@ -129,22 +137,86 @@ f30fc91  fast    11    25       45.40 dB  96.2 kHz    7.67 MHz  8e-6 mV   dynami
 =======  ======  ====  =======  ========  ==========  ========  ========  ============
 
 The loops bench at code 11 and slow read a drift of 79.0 mV at 45d7279 and
-72.2 mV at f30fc91, with pm_servo 92.0 deg, pm_sense 54.0 and 56.0 deg and
+72.2 mV at f30fc91, so both were reverted, with pm_servo 92.0 deg, pm_sense 54.0 and 56.0 deg and
 pm_cmfb 72.7 deg, all from the fallback's unfinished point.
 
-5 Status
+5 Results of attempt 11
+-----------------------
+
+Attempt 11 is commit 40243df. It was judged by these runs (``-j 1``,
+schematic cells with the extracted biquad):
+
+- ``signoff sim signoff/amrx.toml ac --corner slow --at gain_code=3 --out /tmp/range_ac6s``
+- ``signoff sim signoff/amrx.toml ac --corner fast --at gain_code=3 --out /tmp/range_ac6f3``
+- ``signoff sim signoff/amrx.toml ac --corner CORNER --at gain_code=1 --out /tmp/range_ac6X1`` at tt, slow and fast
+- ``signoff sim signoff/amrx.toml loops --corner slow --at gain_code=3 --out /tmp/range_loops6``
+- ``signoff sim signoff/amrx.toml loops --corner CORNER --at gain_code=1 --out /tmp/range_lp6X1`` at tt, slow and fast
+- ``signoff sim signoff/amrx.toml noise --corner tt --out /tmp/range_nz6t``
+- ``signoff sim signoff/amrx.toml startup --corner tt --out /tmp/range_su6t``
+
+Every operating point below came from Newton with dynamic gmin stepping
+except the ac bench at slow, code 01 and 15 mA, where Newton, gmin and
+source stepping failed and the fallback's point moved by 74.2 mV. The ac
+bench gave these figures.
+
+======  ====  =======  ========  ==========  ========  ========
+Corner  Code  PA (mA)  Gain      f_lower     f_upper   Drift
+======  ====  =======  ========  ==========  ========  ========
+tt      01    15       40.06 dB  102.7 kHz   7.66 MHz  7e-6 mV
+tt      01    25       39.87 dB  106.5 kHz   7.14 MHz  5e-6 mV
+tt      01    35       39.76 dB  107.1 kHz   6.70 MHz  2e-6 mV
+slow    01    15       40.36 dB  113.0 kHz   6.43 MHz  74.2 mV
+slow    01    25       40.07 dB  108.5 kHz   5.91 MHz  3e-6 mV
+slow    01    35       39.97 dB  116.0 kHz   5.51 MHz  5e-7 mV
+fast    01    15       39.91 dB  113.0 kHz   8.81 MHz  2e-6 mV
+fast    01    25       39.68 dB  115.2 kHz   8.38 MHz  5e-6 mV
+fast    01    35       39.56 dB  112.5 kHz   8.06 MHz  2e-6 mV
+slow    11    15       46.01 dB  110.5 kHz   5.54 MHz  8e-6 mV
+slow    11    25       46.22 dB  133.3 kHz   5.75 MHz  1e-6 mV
+fast    11    15       45.58 dB  112.4 kHz   7.88 MHz  2e-6 mV
+fast    11    25       45.41 dB  101.6 kHz   7.66 MHz  2e-6 mV
+======  ====  =======  ========  ==========  ========  ========
+
+The loops bench gave these phase margins and drifts.
+
+======  ====  =========  =========  ========  ========
+Corner  Code  pm_sense   pm_servo   pm_cmfb   Drift
+======  ====  =========  =========  ========  ========
+tt      01    59.5 deg   84.1 deg   72.7 deg  1e-6 mV
+slow    01    60.7 deg   83.4 deg   73.0 deg  5e-6 mV
+fast    01    57.7 deg   84.2 deg   72.3 deg  5e-7 mV
+slow    11    57.8 deg   85.0 deg   73.0 deg  1e-6 mV
+======  ====  =========  =========  ========  ========
+
+The input noise at tt was 21.7, 23.1 and 25.3 uVrms at -20, 27 and 85 C,
+and the bias settled 1.11 us after a 1 us supply ramp at tt. At code 11
+and 35 mA (38 mV at fast) the DC lies beyond the servo's range, where V_bq
+stood at 183 mV at fast, and no row asks for that point.
+
+6 Status
 --------
 
-Attempt 10 holds the DC of 25 mA at code 11 at slow and at fast, with the
-fast range extended to 31 mA, the lower corner back at 96 kHz at fast
-(47 kHz before) and 118 kHz at slow, keeps code 01 at 104 to 111 kHz at tt,
-and it mends the ac bench at slow
-(op_point_ac and bandwidth_gain_codes at code 11). The loops bench at code
-11 and slow still has no DC point after three attempts on that bench alone
-(7 to 9), although the same circuit converges in the ac bench and in the
-sweep deck, so Newton's path there depends on the bench's breaks and node
-order. The change was also not judged at tt and fast at every gain code,
-nor by the loops, sense, noise, startup and ber benches. The circuit is
-therefore left as it was at b8a4489 (both commits are reverted), and the
-rows op_point_ac, op_point_loops and bandwidth_gain_codes stay in
-signoff/pending.
+Attempt 11 holds the DC of 25 mA at code 11 at every corner, and the ac and
+loops benches find their point there at slow. The lower corner at code 11
+is then 101.6 kHz at fast (47 kHz before) and 133.3 kHz at slow at 25 mA;
+at slow it rises with the PA current because the source cascode M33 runs
+in triode above about 22 mA, and raising its headroom starved M32 at fast
+(attempt 1). But the same change made the ac bench at slow, code 01 and
+15 mA lose its point, which Newton found before (attempt 6 at the same
+point converged). Newton's success at slow thus moves with small changes
+of the servo at every gain code, and the servo's current margin only moves
+the failures around. The circuit is therefore left as it was at b8a4489
+(40243df is reverted), and op_point_ac, op_point_loops and
+bandwidth_gain_codes stay open at code 11 and slow.
+
+The analysis of section 2 stands: a DC solution exists at slow, the fast
+corner held 25 mA with only 6 % of current margin, and attempt 11 is the
+best figure so far. What it leaves is a point that Newton finds at slow at
+every code, which needs the cause of the failing Newton path itself (the
+fallback at slow always ends near V_bq = -120 mV with the servo still
+integrating), not more servo current. The supply current was not measured
+(it comes from the ber bench); the doubled tails and their mirror branches
+add about 33 uA to the 1.14 mA at tt by count. The sense bench holds no
+servo and was not rerun. Gain codes 00, 10 and 11 were not judged at tt,
+nor 00 and 10 at slow and fast, and the noise at slow, the startup at slow
+and fast and the loops bench at codes 00 and 10 were not run.
