@@ -137,8 +137,9 @@ f30fc91  fast    11    25       45.40 dB  96.2 kHz    7.67 MHz  8e-6 mV   dynami
 =======  ======  ====  =======  ========  ==========  ========  ========  ============
 
 The loops bench at code 11 and slow read a drift of 79.0 mV at 45d7279 and
-72.2 mV at f30fc91, so both were reverted, with pm_servo 92.0 deg, pm_sense 54.0 and 56.0 deg and
-pm_cmfb 72.7 deg, all from the fallback's unfinished point.
+72.2 mV at f30fc91, with pm_servo 92.0 deg, pm_sense 54.0 and 56.0 deg and
+pm_cmfb 72.7 deg, all from the fallback's unfinished point. Both commits
+were therefore reverted.
 
 5 Results of attempt 11
 -----------------------
