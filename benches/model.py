@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py            block fits, real-number model run, model against chain
+# ============================================================================
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import fit  # noqa: E402
+
+MODEL = os.path.join(ROOT, "build", "sim", "amrx_model.vvp")
+RUNS_AT_ONCE = 2
+NOISE_HZ = 1e6
+GAIN_HZ = 1e6
+SINE_MV = 0.2
+SEED = 1
+BITS = 10000
+STEP_BITS = 100
+STEP_MA = 10
+SWEEP_STEPS_MV = (0.1, 0.2, 0.3, 0.4, 0.5)
+SWEEP_BITS = 2000
+SWEEP_CORNER = "tt"
+
+# ngspice lines that void a run: its own errors, an aborted analysis and the
+# transient fallback of an operating point that was not found
+FAILURE = re.compile(r"error|aborted|Transient op", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def servo_open(cells):
+    """amrx_servo with its integrator nodes a1 and a2 brought out as ports,
+    so a bench can hold the integrator voltage."""
+    match = re.search(r"(?ms)^\.subckt amrx_servo (.*?)$(.*?)^\.ends\b[^\n]*", cells)
+    if not match:
+        raise BenchError("no amrx_servo in the netlist")
+    body = match.group(2)
+    for node in ("a1", "a2"):
+        if not re.search(rf"(?m)^\S+(\s+\S+)*\s+{node}(\s|$)", body):
+            raise BenchError(f"amrx_servo has no node {node}")
+    return f".subckt amrx_servo_open {match.group(1)} a1 a2{body}.ends amrx_servo_open\n"
+
+
+class Decks:
+
+    def __init__(self, directory, header, cells):
+        self.directory = directory
+        self.files = {"header.spice": header, "cells.spice": cells + "\n", "servo_open.inc": servo_open(cells)}
+
+    def run(self, name, point=None, tolerated=None):
+        """Runs benches/model_NAME.sp in its own folder; point holds .param
+        lines for point.inc. Returns the folder and ngspice's output."""
+        folder = os.path.join(self.directory, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(ROOT, "benches", f"model_{name}.sp")) as handle:
+            deck = handle.read().replace("$ROOT", ROOT)
+        params = "".join(f".param {key} = {value:.9g}\n" for key, value in (point or {}).items())
+        files = dict(self.files, **{"point.inc": params, "run.sp": deck})
+        for file_name, content in files.items():
+            with open(os.path.join(folder, file_name), "w") as handle:
+                handle.write(content)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write(output)
+        failed = [line for line in output.splitlines() if FAILURE.search(line)]
+        if tolerated:
+            failed = [line for line in failed if not tolerated.search(line)]
+        if result.returncode != 0 or failed:
+            reason = failed[0].strip() if failed else f"exit {result.returncode}"
+            raise BenchError(f"ngspice failed in {folder} ({reason}), see run.log")
+        return folder, result.stdout
+
+    def record(self, folder, name):
+        try:
+            return fit.columns(os.path.join(folder, name))
+        except fit.FitError as error:
+            raise BenchError(f"{folder}: {error}")
+
+
+def in_parallel(*jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# ----------------------------------------------------------------------------
+# Block fits
+# ----------------------------------------------------------------------------
+
+def fit_blocks(decks, temp_c, vdd):
+    params = {"temp_c": temp_c}
+
+    # ammeter, and the sense amplifier's output against the tap current
+    (ammeter, ammeter_out), (sense_dc, _) = in_parallel(
+        lambda: decks.run("ammeter"), lambda: decks.run("sense_dc"))
+    resistances = fit.figures(ammeter_out, ("r_run_ohm", "r_27_ohm", "r_85_ohm"))
+    params["amm_r27_ohm"], params["amm_tc1_per_k"] = fit.ammeter(
+        temp_c, resistances["r_run_ohm"], resistances["r_27_ohm"], resistances["r_85_ohm"])
+
+    sweep = decks.record(sense_dc, "sense_dc.txt")
+    itap = fit.column(sweep, "i-sweep", sense_dc)
+    out = fit.column(sweep, "v(sense_out)", sense_dc)
+    vcm = fit.column(sweep, "v(vcm)", sense_dc)
+    itap_point = fit.crossing(itap, [a - b for a, b in zip(out, vcm)], 0.0)
+    params["sense_tap_ohm"] = fit.slope(itap, out, itap_point, 10e-6)
+    params["sense_vout_min_v"] = min(out)
+    params["sense_vout_max_v"] = max(out)
+
+    # sense amplifier at its point; servo's integrator voltage against tap current
+    (sense_ac, sense_out), (servo_dc, _) = in_parallel(
+        lambda: decks.run("sense_ac", {"itap": itap_point}), lambda: decks.run("servo_dc"))
+    point = fit.figures(sense_out, ("drop_v", "out_v", "inn_v", "tap_v"))
+    freqs, response = fit.complex_response(decks.record(sense_ac, "sense_ac.txt"))
+    params["sense_gain"], params["sense_pole_hz"] = fit.single_pole(freqs, response)
+    params["sense_vos_v"] = point["inn_v"] - point["drop_v"]
+    params["sense_vout0_v"] = (point["out_v"] - params["sense_gain"] * (point["drop_v"] + params["sense_vos_v"])
+                               - params["sense_tap_ohm"] * itap_point)
+    noise = decks.record(sense_ac, "sense_noise.txt")
+    params["sense_en_v_rthz"] = fit.input_density(
+        fit.scale(noise), fit.column(noise, "onoise_spectrum", sense_ac), freqs, response, NOISE_HZ)
+
+    servo_tap = decks.record(servo_dc, "servo_tap.txt")
+    held = fit.scale(servo_tap)
+    tap_current = fit.column(servo_tap, "i(vprobe)", servo_dc)
+    vint_point = fit.crossing(held, tap_current, itap_point)
+    params["servo_gout_s"] = fit.slope(held, tap_current, vint_point, 0.02)
+    servo_point = {"vint": vint_point, "vtap": point["tap_v"]}
+
+    # integrator current and capacitance; biquad with the servo held as its load
+    (servo_gm, _), (biquad, biquad_out) = in_parallel(
+        lambda: decks.run("servo_gm", servo_point), lambda: decks.run("biquad", servo_point))
+    levels = fit.figures(biquad_out, ("v_bq",))
+    params["bq_vos_v"] = levels["v_bq"]
+    freqs, response = fit.complex_response(decks.record(biquad, "biquad_ac.txt"))
+    params["bq_gain"], params["bq_f0_hz"], params["bq_q"] = fit.second_order(freqs, response)
+    noise = decks.record(biquad, "biquad_noise.txt")
+    params["bq_en_v_rthz"] = fit.input_density(
+        fit.scale(noise), fit.column(noise, "onoise_spectrum", biquad), freqs, response, NOISE_HZ)
+    transfer = decks.record(biquad, "biquad_dc.txt")
+    params["bq_clip_v"] = fit.clip_level(fit.column(transfer, "v_bq", biquad))
+
+    integrator = decks.record(servo_gm, "servo_int.txt")
+    v_bq = fit.scale(integrator)
+    current = fit.column(integrator, "i(vint)", servo_gm)
+    gm, offset = fit.integrator(v_bq, current)
+    params["servo_gm_s"], params["servo_vos_v"] = gm, offset
+    sides = [fit.boost_side(v_bq, current, gm, offset, side, params["bq_clip_v"]) for side in (1, -1)]
+    params["servo_boost_v"], params["servo_boost_gm_s"], params["servo_boost_imax_a"] = fit.weakest_boost(sides)
+    admittance = decks.record(servo_gm, "servo_cap.txt")
+    params["servo_c_f"] = integrating_capacitance(admittance, servo_gm)
+
+    # tap current at the clamp; slicer alone
+    (_, limit_out), (slicer, _) = in_parallel(lambda: decks.run("servo_limit"), lambda: decks.run("slicer"))
+    limits = fit.figures(limit_out, ("itap_vbq_pos", "itap_vbq_neg"))
+    params["servo_itap_min_a"] = min(limits.values())
+    params["servo_itap_max_a"] = max(limits.values())
+    if not params["servo_itap_min_a"] < itap_point < params["servo_itap_max_a"]:
+        raise BenchError(f"the point's tap current {itap_point:.4g} A lies outside the servo's limits")
+
+    threshold = vdd / 2
+    up = decks.record(slicer, "slicer_up.txt")
+    down = decks.record(slicer, "slicer_down.txt")
+    params["slicer_up_v"], params["slicer_down_v"] = fit.trip_points(
+        fit.scale(up), fit.column(up, "v(rx_out)", slicer), fit.scale(down), fit.column(down, "v(rx_out)", slicer),
+        threshold)
+    edges = decks.record(slicer, "slicer_tran.txt")
+    params["slicer_delay_s"] = fit.slicer_delay(
+        fit.scale(edges), fit.column(edges, "v(vd)", slicer), fit.column(edges, "v(rx_out)", slicer),
+        params["slicer_up_v"], params["slicer_down_v"], threshold)
+    return params
+
+
+def integrating_capacitance(record, folder):
+    """Capacitance across the held integrator from its admittance; the
+    source's current is -jwC for a capacitance C."""
+    freqs = fit.scale(record)
+    real = fit.column(record, "real(i(vint))", folder)
+    imag = fit.column(record, "imag(i(vint))", folder)
+    values = []
+    for f, conductance, susceptance in zip(freqs, real, imag):
+        if abs(conductance) > 0.1 * abs(susceptance) or susceptance >= 0:
+            raise BenchError(f"{folder}: the held integrator is not capacitive at {f:.3g} Hz")
+        values.append(-susceptance / (2 * math.pi * f))
+    if max(values) > 1.05 * min(values):
+        raise BenchError(f"{folder}: the integrating capacitance moves with frequency")
+    return sum(values) / len(values)
+
+
+# ----------------------------------------------------------------------------
+# Model and chain
+# ----------------------------------------------------------------------------
+
+def run_model(params_file, *options):
+    if not os.path.exists(MODEL):
+        raise BenchError(f"no model {MODEL}; make all builds it")
+    command = ["vvp", "-n", MODEL, f"+params={params_file}"] + list(options)
+    result = subprocess.run(command, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", output):
+        raise BenchError(f"model run failed: {' '.join(command[3:])}: {output.strip()[-500:]}")
+    return output
+
+
+def model_errors(params_file, bits, step_mv, noise):
+    output = run_model(params_file, f"+bits={bits}", f"+step_mv={step_mv}", f"+noise={noise}", f"+seed={SEED}")
+    found = fit.figures(output, ("bit_errors", "bits_checked"))
+    if found["bits_checked"] < bits:
+        raise BenchError(f"the model checked {found['bits_checked']:.0f} of {bits} bits")
+    return int(found["bit_errors"])
+
+
+def chain_gain_db(decks):
+    folder, _ = decks.run("chain_ac")
+    freqs, response = fit.complex_response(decks.record(folder, "chain_ac.txt"))
+    return 20 * math.log10(fit.magnitude_at(freqs, response, GAIN_HZ))
+
+
+def main():
+    directory = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells = handle.read()
+    decks = Decks(directory, header, cells)
+
+    params = fit_blocks(decks, temp_c, vdd)
+    params_file = os.path.join(directory, "amrx_model.params")
+    with open(params_file, "w") as handle:
+        handle.write(fit.parameter_text(params, f"amrx model parameters, corner {corner}, from the block decks"))
+    print(f"parameters in {params_file}:")
+    for name in fit.NAMES:
+        print(f"  {name:<20} {params[name]:.6g}")
+
+    # model runs two at a time, with the chain's .ac among them
+    jobs = {
+        "gain": lambda: fit.figures(run_model(params_file, f"+sine_hz={GAIN_HZ:.0f}", f"+sine_mv={SINE_MV}",
+                                              "+noise=0"), ("gain_db",))["gain_db"],
+        "chain": lambda: chain_gain_db(decks),
+        "errors_03": lambda: model_errors(params_file, BITS, 0.3, 1),
+        "errors_05": lambda: model_errors(params_file, BITS, 0.5, 1),
+        "step": lambda: fit.figures(run_model(
+            params_file, f"+bits={STEP_BITS}", "+step_mv=0.5", "+noise=0", f"+step_ma={STEP_MA}",
+            "+step_a=0", f"+step_b={STEP_BITS // 2}"), ("first_bit_us",))["first_bit_us"],
+    }
+    if corner == SWEEP_CORNER:
+        for step_mv in SWEEP_STEPS_MV:
+            jobs[f"sweep_{step_mv}"] = (lambda step=step_mv: model_errors(params_file, SWEEP_BITS, step, 1))
+    results = dict(zip(jobs, in_parallel(*jobs.values())))
+
+    if corner == SWEEP_CORNER:
+        with open(os.path.join(directory, "ber_sweep.csv"), "w") as handle:
+            handle.write("step_mv,bits,bit_errors\n")
+            for step_mv in SWEEP_STEPS_MV:
+                handle.write(f"{step_mv},{SWEEP_BITS},{results[f'sweep_{step_mv}']}\n")
+
+    print(f"gain_model_db = {results['gain']:.3f}")
+    print(f"gain_chain_db = {results['chain']:.3f}")
+    print(f"gain_error_db = {abs(results['gain'] - results['chain']):.3f}")
+    print(f"bit_errors_10k = {results['errors_03']}")
+    print(f"bit_errors_10k_05 = {results['errors_05']}")
+    print(f"first_bit_us = {results['step']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, KeyError, ValueError, OSError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        sys.exit(1)
