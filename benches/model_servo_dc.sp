@@ -34,8 +34,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Each sweep starts at a balanced integrator: at slow, a first point at
+* -1.2 V found no operating point and fell to the transient fallback.
 save i(vprobe) v(tap) v(sense_out)
-dc vint -1.2 1.2 5m
-wrdata servo_tap.txt i(vprobe) v(tap) v(sense_out)
+dc vint 0 0.8 5m
+wrdata servo_tap_up.txt i(vprobe) v(tap) v(sense_out)
+dc vint 0 -0.8 -5m
+wrdata servo_tap_down.txt i(vprobe) v(tap) v(sense_out)
 .endc
 .end
