@@ -132,7 +132,7 @@ def fit_blocks(decks, temp_c, vdd):
     params["sense_en_v_rthz"] = fit.input_density(
         fit.scale(noise), fit.column(noise, "onoise_spectrum", sense_ac), freqs, response, NOISE_HZ)
 
-    servo_tap = fit.joined(decks.record(servo_dc, "servo_tap_down.txt"), decks.record(servo_dc, "servo_tap_up.txt"))
+    servo_tap = decks.record(servo_dc, "servo_tap.txt")
     held = fit.scale(servo_tap)
     tap_current = fit.column(servo_tap, "i(vprobe)", servo_dc)
     vint_point = fit.crossing(held, tap_current, itap_point)
@@ -152,7 +152,7 @@ def fit_blocks(decks, temp_c, vdd):
     transfer = decks.record(biquad, "biquad_dc.txt")
     params["bq_clip_v"] = fit.clip_level(fit.column(transfer, "v_bq", biquad))
 
-    integrator = fit.joined(decks.record(servo_gm, "servo_int_down.txt"), decks.record(servo_gm, "servo_int_up.txt"))
+    integrator = decks.record(servo_gm, "servo_int.txt")
     v_bq = fit.scale(integrator)
     current = fit.column(integrator, "i(vint)", servo_gm)
     gm, offset = fit.integrator(v_bq, current)

@@ -34,12 +34,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each sweep starts at a balanced integrator: at slow, a first point at
-* -1.2 V found no operating point and fell to the transient fallback.
+* The sweep walks out from a balanced integrator to +0.8 V and then back
+* across to -0.8 V, each point from the one before. A first point at -1.2 V
+* at slow, or at 0 V after the sweep to +0.8 V at fast, found no operating
+* point and fell to the transient fallback.
 save i(vprobe) v(tap) v(sense_out)
 dc vint 0 0.8 5m
-wrdata servo_tap_up.txt i(vprobe) v(tap) v(sense_out)
-dc vint 0 -0.8 -5m
-wrdata servo_tap_down.txt i(vprobe) v(tap) v(sense_out)
+dc vint 0.8 -0.8 -5m
+wrdata servo_tap.txt i(vprobe) v(tap) v(sense_out)
 .endc
 .end

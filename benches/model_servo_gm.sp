@@ -35,17 +35,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* current that the servo drives into a2 and out of a1, swept outwards from
-* V_bq = 0 each way
-save i(vint) i(vprobe)
-dc vbq 0 1 2m
-wrdata servo_int_up.txt i(vint) i(vprobe)
-dc vbq 0 -1 -2m
-wrdata servo_int_down.txt i(vint) i(vprobe)
-
 * capacitance across the held integrator
 op
 ac lin 3 50k 200k
 wrdata servo_cap.txt real(i(vint)) imag(i(vint))
+
+* current that the servo drives into a2 and out of a1, swept from V_bq = 0
+* out to +1 V and back across to -1 V, each point from the one before
+save i(vint) i(vprobe)
+dc vbq 0 1 2m
+dc vbq 1 -1 -2m
+wrdata servo_int.txt i(vint) i(vprobe)
 .endc
 .end

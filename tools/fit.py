@@ -47,20 +47,6 @@ def columns(path):
     return {name: list(values) for name, values in zip(names, zip(*rows))}
 
 
-def joined(*records):
-    """Records of one sweep in pieces, as one record in the scale's order;
-    a scale value met twice keeps its first row."""
-    names = list(records[0])
-    if any(list(record) != names for record in records):
-        raise FitError("records with different columns")
-    rows = {}
-    for record in records:
-        for row in zip(*record.values()):
-            rows.setdefault(row[0], row)
-    ordered = [rows[key] for key in sorted(rows)]
-    return {name: [row[index] for row in ordered] for index, name in enumerate(names)}
-
-
 def column(record, name, path=""):
     if name not in record:
         raise FitError(f"{path}: no column {name}")
