@@ -142,7 +142,8 @@ def fit_blocks(decks, temp_c, vdd):
     # integrator current and capacitance; biquad with the servo held as its load
     (servo_gm, _), (biquad, biquad_out) = in_parallel(
         lambda: decks.run("servo_gm", servo_point), lambda: decks.run("biquad", servo_point))
-    levels = fit.figures(biquad_out, ("v_bq",))
+    levels = fit.figures(biquad_out, ("vcm_v", "v_bq"))
+    params["vcm_v"] = levels["vcm_v"]
     params["bq_vos_v"] = levels["v_bq"]
     freqs, response = fit.complex_response(decks.record(biquad, "biquad_ac.txt"))
     params["bq_gain"], params["bq_f0_hz"], params["bq_q"] = fit.second_order(freqs, response)

@@ -316,6 +316,7 @@ NAMES = (
     "servo_gm_s", "servo_c_f", "servo_gout_s", "servo_vos_v", "servo_boost_v", "servo_boost_gm_s",
     "servo_boost_imax_a", "servo_itap_min_a", "servo_itap_max_a",
     "slicer_up_v", "slicer_down_v", "slicer_delay_s",
+    "vcm_v",
 )
 
 
