@@ -13,6 +13,10 @@
 * KLU breaks .noise
 .options sparse
 
+* 1 Tohm from every node to ground, as in the servo decks, whose held
+* integrator otherwise led the first point to the transient fallback
+.options rshunt=1e12
+
 vdd      vdd      0  {vdd}
 xbias    vdd 0 vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias
 xload    ib_sense ib_sense 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=8
