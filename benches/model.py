@@ -53,11 +53,32 @@ def servo_open(cells):
     return f".subckt amrx_servo_open {match.group(1)} a1 a2{body}.ends amrx_servo_open\n"
 
 
+# chain nodes that the block decks hold under other names as well
+ALIASES = {"xservo.a1": ("a1",), "xservo.a2": ("a2",), "tap": ("tap", "servo_out"),
+           "bq_p": ("bq_p", "bq_p_load"), "bq_n": ("bq_n", "bq_n_load")}
+
+
+def chain_nodeset(record, prefix="xdut."):
+    """.nodeset lines for the block decks from an op dump of the chain, its
+    instance prefix taken off; a name that a deck lacks is ignored there."""
+    lines = []
+    for name, values in record.items():
+        if "#" in name or "(" in name or name.startswith("n.") or not name.startswith(prefix):
+            continue
+        local = name[len(prefix):]
+        for alias in ALIASES.get(local, (local,)):
+            lines.append(f".nodeset v({alias})={values[0]:.9g}")
+    if not any(line.startswith(".nodeset v(a1)=") for line in lines):
+        raise BenchError("the chain's op dump holds no servo integrator node")
+    return "\n".join(lines) + "\n"
+
+
 class Decks:
 
     def __init__(self, directory, header, cells):
         self.directory = directory
-        self.files = {"header.spice": header, "cells.spice": cells + "\n", "servo_open.inc": servo_open(cells)}
+        self.files = {"header.spice": header, "cells.spice": cells + "\n", "servo_open.inc": servo_open(cells),
+                      "nodeset.inc": ""}
 
     def run(self, name, point=None, tolerated=None):
         """Runs benches/model_NAME.sp in its own folder; point holds .param
@@ -83,9 +104,9 @@ class Decks:
             raise BenchError(f"ngspice failed in {folder} ({reason}), see run.log")
         return folder, result.stdout
 
-    def record(self, folder, name):
+    def record(self, folder, name, least_rows=2):
         try:
-            return fit.columns(os.path.join(folder, name))
+            return fit.columns(os.path.join(folder, name), least_rows)
         except fit.FitError as error:
             raise BenchError(f"{folder}: {error}")
 
@@ -101,15 +122,23 @@ def in_parallel(*jobs):
 # ----------------------------------------------------------------------------
 
 def fit_blocks(decks, temp_c, vdd):
+    """The model's parameters, and the transistor chain's gain at 1 MHz from
+    the deck that also gives the block decks their starting point."""
     params = {"temp_c": temp_c}
 
-    # ammeter, and the sense amplifier's output against the tap current
-    (ammeter, ammeter_out), (sense_dc, _) = in_parallel(
-        lambda: decks.run("ammeter"), lambda: decks.run("sense_dc"))
+    # the chain's .ac and its point; ammeter
+    (chain, _), (ammeter, ammeter_out) = in_parallel(lambda: decks.run("chain_ac"), lambda: decks.run("ammeter"))
+    nodes = decks.record(chain, "op_nodes.txt", least_rows=1)
+    decks.files["nodeset.inc"] = chain_nodeset(nodes)
+    vint_chain = fit.column(nodes, "xdut.xservo.a2", chain)[0] - fit.column(nodes, "xdut.xservo.a1", chain)[0]
+    freqs, response = fit.complex_response(decks.record(chain, "chain_ac.txt"))
+    chain_db = 20 * math.log10(fit.magnitude_at(freqs, response, GAIN_HZ))
     resistances = fit.figures(ammeter_out, ("r_run_ohm", "r_27_ohm", "r_85_ohm"))
     params["amm_r27_ohm"], params["amm_tc1_per_k"] = fit.ammeter(
         temp_c, resistances["r_run_ohm"], resistances["r_27_ohm"], resistances["r_85_ohm"])
 
+    # sense amplifier's output against the tap current; slicer alone
+    (sense_dc, _), (slicer, _) = in_parallel(lambda: decks.run("sense_dc"), lambda: decks.run("slicer"))
     sweep = decks.record(sense_dc, "sense_dc.txt")
     itap = fit.column(sweep, "i-sweep", sense_dc)
     out = fit.column(sweep, "v(sense_out)", sense_dc)
@@ -118,58 +147,6 @@ def fit_blocks(decks, temp_c, vdd):
     params["sense_tap_ohm"] = fit.slope(itap, out, itap_point, 10e-6)
     params["sense_vout_min_v"] = min(out)
     params["sense_vout_max_v"] = max(out)
-
-    # sense amplifier at its point; servo's integrator voltage against tap current
-    (sense_ac, sense_out), (servo_dc, _) = in_parallel(
-        lambda: decks.run("sense_ac", {"itap": itap_point}), lambda: decks.run("servo_dc"))
-    point = fit.figures(sense_out, ("drop_v", "out_v", "inn_v", "tap_v"))
-    freqs, response = fit.complex_response(decks.record(sense_ac, "sense_ac.txt"))
-    params["sense_gain"], params["sense_pole_hz"] = fit.single_pole(freqs, response)
-    params["sense_vos_v"] = point["inn_v"] - point["drop_v"]
-    params["sense_vout0_v"] = (point["out_v"] - params["sense_gain"] * (point["drop_v"] + params["sense_vos_v"])
-                               - params["sense_tap_ohm"] * itap_point)
-    noise = decks.record(sense_ac, "sense_noise.txt")
-    params["sense_en_v_rthz"] = fit.input_density(
-        fit.scale(noise), fit.column(noise, "onoise_spectrum", sense_ac), freqs, response, NOISE_HZ)
-
-    servo_tap = decks.record(servo_dc, "servo_tap.txt")
-    held = fit.scale(servo_tap)
-    tap_current = fit.column(servo_tap, "i(vprobe)", servo_dc)
-    vint_point = fit.crossing(held, tap_current, itap_point)
-    params["servo_gout_s"] = fit.slope(held, tap_current, vint_point, 0.02)
-    servo_point = {"vint": vint_point, "vtap": point["tap_v"]}
-
-    # integrator current and capacitance; biquad with the servo held as its load
-    (servo_gm, _), (biquad, biquad_out) = in_parallel(
-        lambda: decks.run("servo_gm", servo_point), lambda: decks.run("biquad", servo_point))
-    levels = fit.figures(biquad_out, ("vcm_v", "v_bq"))
-    params["vcm_v"] = levels["vcm_v"]
-    params["bq_vos_v"] = levels["v_bq"]
-    freqs, response = fit.complex_response(decks.record(biquad, "biquad_ac.txt"))
-    params["bq_gain"], params["bq_f0_hz"], params["bq_q"] = fit.second_order(freqs, response)
-    noise = decks.record(biquad, "biquad_noise.txt")
-    params["bq_en_v_rthz"] = fit.input_density(
-        fit.scale(noise), fit.column(noise, "onoise_spectrum", biquad), freqs, response, NOISE_HZ)
-    transfer = decks.record(biquad, "biquad_dc.txt")
-    params["bq_clip_v"] = fit.clip_level(fit.column(transfer, "v_bq", biquad))
-
-    integrator = decks.record(servo_gm, "servo_int.txt")
-    v_bq = fit.scale(integrator)
-    current = fit.column(integrator, "i(vint)", servo_gm)
-    gm, offset = fit.integrator(v_bq, current)
-    params["servo_gm_s"], params["servo_vos_v"] = gm, offset
-    sides = [fit.boost_side(v_bq, current, gm, offset, side, params["bq_clip_v"]) for side in (1, -1)]
-    params["servo_boost_v"], params["servo_boost_gm_s"], params["servo_boost_imax_a"] = fit.weakest_boost(sides)
-    admittance = decks.record(servo_gm, "servo_cap.txt")
-    params["servo_c_f"] = integrating_capacitance(admittance, servo_gm)
-
-    # tap current at the clamp; slicer alone
-    (_, limit_out), (slicer, _) = in_parallel(lambda: decks.run("servo_limit"), lambda: decks.run("slicer"))
-    limits = fit.figures(limit_out, ("itap_vbq_pos", "itap_vbq_neg"))
-    params["servo_itap_min_a"] = min(limits.values())
-    params["servo_itap_max_a"] = max(limits.values())
-    if not params["servo_itap_min_a"] < itap_point < params["servo_itap_max_a"]:
-        raise BenchError(f"the point's tap current {itap_point:.4g} A lies outside the servo's limits")
 
     threshold = vdd / 2
     up = decks.record(slicer, "slicer_up.txt")
@@ -181,7 +158,60 @@ def fit_blocks(decks, temp_c, vdd):
     params["slicer_delay_s"] = fit.slicer_delay(
         fit.scale(edges), fit.column(edges, "v(vd)", slicer), fit.column(edges, "v(rx_out)", slicer),
         params["slicer_up_v"], params["slicer_down_v"], threshold)
-    return params
+
+    # sense amplifier at its point; servo's integrator voltage against tap current
+    (sense_ac, sense_out), (servo_dc, _) = in_parallel(
+        lambda: decks.run("sense_ac", {"itap": itap_point}),
+        lambda: decks.run("servo_dc", {"vint_start": vint_chain}))
+    point = fit.figures(sense_out, ("drop_v", "out_v", "inn_v", "tap_v"))
+    freqs, response = fit.complex_response(decks.record(sense_ac, "sense_ac.txt"))
+    params["sense_gain"], params["sense_pole_hz"] = fit.single_pole(freqs, response)
+    params["sense_vos_v"] = point["inn_v"] - point["drop_v"]
+    params["sense_vout0_v"] = (point["out_v"] - params["sense_gain"] * (point["drop_v"] + params["sense_vos_v"])
+                               - params["sense_tap_ohm"] * itap_point)
+    noise = decks.record(sense_ac, "sense_noise.txt")
+    params["sense_en_v_rthz"] = fit.input_density(
+        fit.scale(noise), fit.column(noise, "onoise_spectrum", sense_ac), freqs, response, NOISE_HZ)
+
+    servo_tap = fit.joined(decks.record(servo_dc, "servo_tap_down.txt"), decks.record(servo_dc, "servo_tap_up.txt"))
+    held = fit.scale(servo_tap)
+    tap_current = fit.column(servo_tap, "i(vprobe)", servo_dc)
+    vint_point = fit.crossing(held, tap_current, itap_point)
+    params["servo_gout_s"] = fit.slope(held, tap_current, vint_point, 0.02)
+    servo_point = {"vint": vint_point, "vtap": point["tap_v"]}
+
+    # integrator current and capacitance; biquad with the servo held as its
+    # load; tap current at the clamp
+    (servo_gm, _), (biquad, biquad_out), (_, limit_out) = in_parallel(
+        lambda: decks.run("servo_gm", servo_point), lambda: decks.run("biquad", servo_point),
+        lambda: decks.run("servo_limit"))
+    levels = fit.figures(biquad_out, ("vcm_v", "v_bq"))
+    params["vcm_v"] = levels["vcm_v"]
+    params["bq_vos_v"] = levels["v_bq"]
+    freqs, response = fit.complex_response(decks.record(biquad, "biquad_ac.txt"))
+    params["bq_gain"], params["bq_f0_hz"], params["bq_q"] = fit.second_order(freqs, response)
+    noise = decks.record(biquad, "biquad_noise.txt")
+    params["bq_en_v_rthz"] = fit.input_density(
+        fit.scale(noise), fit.column(noise, "onoise_spectrum", biquad), freqs, response, NOISE_HZ)
+    transfer = decks.record(biquad, "biquad_dc.txt")
+    params["bq_clip_v"] = fit.clip_level(fit.column(transfer, "v_bq", biquad))
+
+    integrator = fit.joined(decks.record(servo_gm, "servo_int_down.txt"), decks.record(servo_gm, "servo_int_up.txt"))
+    v_bq = fit.scale(integrator)
+    current = fit.column(integrator, "i(vint)", servo_gm)
+    gm, offset = fit.integrator(v_bq, current)
+    params["servo_gm_s"], params["servo_vos_v"] = gm, offset
+    sides = [fit.boost_side(v_bq, current, gm, offset, side, params["bq_clip_v"]) for side in (1, -1)]
+    params["servo_boost_v"], params["servo_boost_gm_s"], params["servo_boost_imax_a"] = fit.weakest_boost(sides)
+    admittance = decks.record(servo_gm, "servo_cap.txt")
+    params["servo_c_f"] = integrating_capacitance(admittance, servo_gm)
+
+    limits = fit.figures(limit_out, ("itap_vbq_pos", "itap_vbq_neg"))
+    params["servo_itap_min_a"] = min(limits.values())
+    params["servo_itap_max_a"] = max(limits.values())
+    if not params["servo_itap_min_a"] < itap_point < params["servo_itap_max_a"]:
+        raise BenchError(f"the point's tap current {itap_point:.4g} A lies outside the servo's limits")
+    return params, chain_db
 
 
 def integrating_capacitance(record, folder):
@@ -223,12 +253,6 @@ def model_errors(params_file, bits, step_mv, noise):
     return int(found["bit_errors"])
 
 
-def chain_gain_db(decks):
-    folder, _ = decks.run("chain_ac")
-    freqs, response = fit.complex_response(decks.record(folder, "chain_ac.txt"))
-    return 20 * math.log10(fit.magnitude_at(freqs, response, GAIN_HZ))
-
-
 def main():
     directory = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -240,7 +264,7 @@ def main():
         cells = handle.read()
     decks = Decks(directory, header, cells)
 
-    params = fit_blocks(decks, temp_c, vdd)
+    params, chain_db = fit_blocks(decks, temp_c, vdd)
     params_file = os.path.join(directory, "amrx_model.params")
     with open(params_file, "w") as handle:
         handle.write(fit.parameter_text(params, f"amrx model parameters, corner {corner}, from the block decks"))
@@ -248,11 +272,10 @@ def main():
     for name in fit.NAMES:
         print(f"  {name:<20} {params[name]:.6g}")
 
-    # model runs two at a time, with the chain's .ac among them
+    # model runs two at a time
     jobs = {
         "gain": lambda: fit.figures(run_model(params_file, f"+sine_hz={GAIN_HZ:.0f}", f"+sine_mv={SINE_MV}",
                                               "+noise=0"), ("gain_db",))["gain_db"],
-        "chain": lambda: chain_gain_db(decks),
         "errors_03": lambda: model_errors(params_file, BITS, 0.3, 1),
         "errors_05": lambda: model_errors(params_file, BITS, 0.5, 1),
         "step": lambda: fit.figures(run_model(
@@ -271,8 +294,8 @@ def main():
                 handle.write(f"{step_mv},{SWEEP_BITS},{results[f'sweep_{step_mv}']}\n")
 
     print(f"gain_model_db = {results['gain']:.3f}")
-    print(f"gain_chain_db = {results['chain']:.3f}")
-    print(f"gain_error_db = {abs(results['gain'] - results['chain']):.3f}")
+    print(f"gain_chain_db = {chain_db:.3f}")
+    print(f"gain_error_db = {abs(results['gain'] - chain_db):.3f}")
     print(f"bit_errors_10k = {results['errors_03']}")
     print(f"bit_errors_10k_05 = {results['errors_05']}")
     print(f"first_bit_us = {results['step']:.3f}")

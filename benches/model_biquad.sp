@@ -7,15 +7,16 @@
 .include "cells.spice"
 .include "servo_open.inc"
 
+* the transistor chain's own point, so that Newton starts next to this
+* deck's point with the integrator held; without it the first point fell to
+* the transient fallback at one corner or another
+.include "nodeset.inc"
+
 * vint and vtap: the servo's integrator and tap at the chain's point
 .include "point.inc"
 
 * KLU breaks .noise
 .options sparse
-
-* 1 Tohm from every node to ground, as in the servo decks, whose held
-* integrator otherwise led the first point to the transient fallback
-.options rshunt=1e12
 
 vdd      vdd      0  {vdd}
 xbias    vdd 0 vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias

@@ -1,6 +1,6 @@
 * amrx model chain ac: the transistor chain's gain at 1 MHz
 * ============================================================================
-* model_chain_ac.sp  ammeter drop to slicer input, as benches/ac.sp
+* model_chain_ac.sp  ammeter drop to slicer input as benches/ac.sp, its point
 * ============================================================================
 
 .include "header.spice"
@@ -23,7 +23,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* the dump comes first, so it holds circuit nodes and no vector of ours
 op
+wrdata op_nodes.txt all
 let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
 print v_bq
 ac dec 40 10k 100meg

@@ -7,11 +7,16 @@
 .include "cells.spice"
 .include "servo_open.inc"
 
-.param ipa_ma = 25
+* the transistor chain's own point, so that Newton starts next to this
+* deck's point with the integrator held; without it the first point fell to
+* the transient fallback at one corner or another
+.include "nodeset.inc"
 
-* 1 Tohm from every node to ground: without it the held integrator's first
-* point fell to the transient fallback at tt, slow and fast in turn
-.options rshunt=1e12
+* vint_start: the chain's integrator voltage
+.include "point.inc"
+.csparam vint_start = {vint_start}
+
+.param ipa_ma = 25
 
 vdd      vdd      0  {vdd}
 vammeter amm_n    0  0
@@ -30,7 +35,7 @@ ebq_n    bq_n     0  vol='v(vcm) - v(vbq)/2'
 
 * integrator voltage a2 - a1 held by the bench; its CMFB still sets the mean
 xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out a1 a2 amrx_servo_open
-vint     a2 a1    0
+vint     a2 a1    {vint_start}
 vprobe   tap servo_out  0
 
 .control
@@ -38,13 +43,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The sweep walks out from a balanced integrator to +0.8 V and then back
-* across to -0.8 V, each point from the one before. A first point at -1.2 V
-* at slow, or at 0 V after the sweep to +0.8 V at fast, found no operating
-* point and fell to the transient fallback.
+* Two sweeps out from the chain's point, 0.25 V each way, which covers the
+* tap currents near the point. The first point of each starts from the
+* chain's nodeset. Sweeps that started elsewhere (-1.2 V at slow, +0.8 V
+* after a first sweep), or that ran on to the tap's limit at -0.64 V at
+* slow, met points with no operating point and the transient fallback.
+let vint_high = vint_start + 0.25
+let vint_low = vint_start - 0.25
 save i(vprobe) v(tap) v(sense_out)
-dc vint 0 0.8 5m
-dc vint 0.8 -0.8 -5m
-wrdata servo_tap.txt i(vprobe) v(tap) v(sense_out)
+dc vint $&vint_start $&vint_high 2.5m
+wrdata servo_tap_up.txt i(vprobe) v(tap) v(sense_out)
+dc vint $&vint_start $&vint_low -2.5m
+wrdata servo_tap_down.txt i(vprobe) v(tap) v(sense_out)
 .endc
 .end

@@ -7,14 +7,15 @@
 .include "cells.spice"
 .include "servo_open.inc"
 
+* the transistor chain's own point, so that Newton starts next to this
+* deck's point with the integrator held; without it the first point fell to
+* the transient fallback at one corner or another
+.include "nodeset.inc"
+
 * vint: the integrator voltage at the chain's tap current, from model_servo_dc.sp
 .include "point.inc"
 
 .param ipa_ma = 25
-
-* 1 Tohm from every node to ground: without it the held integrator's first
-* point fell to the transient fallback at tt, slow and fast in turn
-.options rshunt=1e12
 
 vdd      vdd      0  {vdd}
 vammeter amm_n    0  0
@@ -45,10 +46,11 @@ ac lin 3 50k 200k
 wrdata servo_cap.txt real(i(vint)) imag(i(vint))
 
 * current that the servo drives into a2 and out of a1, swept from V_bq = 0
-* out to +1 V and back across to -1 V, each point from the one before
+* out to each end, so each sweep starts at the point of the op above
 save i(vint) i(vprobe)
 dc vbq 0 1 2m
-dc vbq 1 -1 -2m
-wrdata servo_int.txt i(vint) i(vprobe)
+wrdata servo_int_up.txt i(vint) i(vprobe)
+dc vbq 0 -1 -2m
+wrdata servo_int_down.txt i(vint) i(vprobe)
 .endc
 .end

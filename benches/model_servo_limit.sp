@@ -10,10 +10,6 @@
 .param vlimit = 0.3
 .csparam vlimit = {vlimit}
 
-* 1 Tohm from every node to ground: without it the held integrator's first
-* point fell to the transient fallback at tt, slow and fast in turn
-.options rshunt=1e12
-
 vdd      vdd      0  {vdd}
 vammeter amm_n    0  0
 ipa      0 amm_p     {ipa_ma*1e-3}

@@ -252,6 +252,15 @@ class Records(unittest.TestCase):
         found = fit.figures("op1.op1.r_run_ohm = 9.98e-01\nr_85_ohm = 1.18\n", ("r_run_ohm", "r_85_ohm"))
         self.assertEqual(found, {"r_run_ohm": 0.998, "r_85_ohm": 1.18})
 
+    def test_sweep_pieces_joined_in_order(self):
+        up = {"v-sweep": [0.0, 0.1, 0.2], "i(vprobe)": [0.0, -1.0, -2.0]}
+        down = {"v-sweep": [0.0, -0.1, -0.2], "i(vprobe)": [0.0, 1.0, 2.0]}
+        whole = fit.joined(down, up)
+        self.assertEqual(whole["v-sweep"], [-0.2, -0.1, 0.0, 0.1, 0.2])
+        self.assertEqual(whole["i(vprobe)"], [2.0, 1.0, 0.0, -1.0, -2.0])
+        with self.assertRaises(fit.FitError):
+            fit.joined(up, {"v-sweep": [0.3], "v(tap)": [0.4]})
+
     def test_parameter_file_needs_every_name(self):
         values = {name: 1.0 for name in fit.NAMES}
         text = fit.parameter_text(values)

@@ -17,7 +17,7 @@ class FitError(Exception):
 # Records
 # ----------------------------------------------------------------------------
 
-def columns(path):
+def columns(path, least_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
     by name; the scale is the first column."""
     try:
@@ -25,8 +25,8 @@ def columns(path):
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise FitError(f"no record: {error}")
-    if len(lines) < 3:
-        raise FitError(f"{path}: fewer than two rows")
+    if len(lines) < least_rows + 1:
+        raise FitError(f"{path}: fewer than {least_rows} rows")
     names = lines[0]
     try:
         float(names[0])
@@ -45,6 +45,20 @@ def columns(path):
             raise FitError(f"{path}: line {number} holds nan or inf")
         rows.append(row)
     return {name: list(values) for name, values in zip(names, zip(*rows))}
+
+
+def joined(*records):
+    """Pieces of one sweep as one record in the scale's order; a scale value
+    met twice keeps its first row."""
+    names = list(records[0])
+    if any(list(record) != names for record in records):
+        raise FitError("records with different columns")
+    rows = {}
+    for record in records:
+        for row in zip(*record.values()):
+            rows.setdefault(row[0], row)
+    ordered = [rows[key] for key in sorted(rows)]
+    return {name: [row[index] for row in ordered] for index, name in enumerate(names)}
 
 
 def column(record, name, path=""):
