@@ -193,7 +193,7 @@ def fit_blocks(decks, temp_c, vdd):
     noise = decks.record(biquad, "biquad_noise.txt")
     params["bq_en_v_rthz"] = fit.input_density(
         fit.scale(noise), fit.column(noise, "onoise_spectrum", biquad), freqs, response, NOISE_HZ)
-    transfer = decks.record(biquad, "biquad_dc.txt")
+    transfer = fit.joined(decks.record(biquad, "biquad_dc_down.txt"), decks.record(biquad, "biquad_dc_up.txt"))
     params["bq_clip_v"] = fit.clip_level(fit.column(transfer, "v_bq", biquad))
 
     integrator = fit.joined(decks.record(servo_gm, "servo_int_down.txt"), decks.record(servo_gm, "servo_int_up.txt"))

@@ -53,11 +53,19 @@ noise v(bq_p, bq_n) vin dec 20 100k 10meg
 setplot previous
 wrdata biquad_noise.txt onoise_spectrum
 
-* DC transfer to both clip levels
+* DC transfer out to both clip levels, each sweep from vcm: a sweep that
+* started at vcm - 0.4 V met no operating point at slow
+* (variables, as a vector is out of sight once the next plot is made)
 let low = op1.vcm_v - 0.4
 let high = op1.vcm_v + 0.4
-dc vin $&low $&high 2m
+set vin_mid = $&op1.vcm_v
+set vin_low = $&low
+set vin_high = $&high
+dc vin $vin_mid $vin_high 2m
 let v_bq = v(bq_p) - v(bq_n)
-wrdata biquad_dc.txt v_bq
+wrdata biquad_dc_up.txt v_bq
+dc vin $vin_mid $vin_low -2m
+let v_bq = v(bq_p) - v(bq_n)
+wrdata biquad_dc_down.txt v_bq
 .endc
 .end
