@@ -60,7 +60,8 @@ Table 2 lists the fits and the model's figures from
 ``signoff sim signoff/amrx.toml model --corner C`` on commit 383c4f6, at the
 three corners. The fits come from schematic blocks with the extracted biquad,
 the gain_chain_db figure is the transistor chain's (schematic blocks,
-extracted biquad), and the last five rows are the model's.
+extracted biquad), and the last five rows are the model's. The tt run,
+repeated on commit f109c64 with the later model, gave the same figures.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow        fast
