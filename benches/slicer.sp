@@ -61,7 +61,10 @@ cload    out      0  50f
 set num_threads=1
 
 save v(out) v(pin_p) v(pin_n) i(vslicer)
-tran 0.5n 48u 0 1n
+* a 2 ns step limit: against 1 ns the figures at tt moved by at most 0.01 mV
+* and 0.1 ns, in less than half the time; the ripple's own error control
+* sets the step on the chatter ramps
+tran 0.5n 48u 0 2n
 
 * No meas below: a failed meas keeps its old value, and every figure here
 * feeds another. Each figure is an integral over a window of the record
