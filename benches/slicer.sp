@@ -61,9 +61,8 @@ cload    out      0  50f
 set num_threads=1
 
 save v(out) v(pin_p) v(pin_n) i(vslicer)
-* a 2 ns step limit: against 1 ns the figures at tt moved by at most 0.01 mV
-* and 0.1 ns, in less than half the time; the ripple's own error control
-* sets the step on the chatter ramps
+* a 2 ns step limit: against 1 ns the trips at tt moved by at most 0.01 mV,
+* the delay by 0.1 ns and the edge counts not at all, in less than half the time
 tran 0.5n 48u 0 2n
 
 * No meas below: a failed meas keeps its old value, and every figure here
