@@ -1,0 +1,39 @@
+Step limit of the chain transients
+==================================
+
+The ber, step, carrier and mismatch transients of the whole chain ran at a
+0.5 ns step limit with reltol 1e-4, and each took 45 to 55 minutes in a
+sign-off run with the other benches beside it. Most of the time is device
+evaluation: on 3 us of the ber record at slow, 2.8 Newton iterations per time
+point and 87 % of the analysis time in loading the matrix (ngspice's rusage),
+1547 equations.
+
+The slow-corner ber deck of the clean-clone run of commit 74517c4 (extracted
+biquad, other blocks schematic) was cut to 12 us and rerun as plain ngspice
+runs on a lightly loaded machine, with the following results against the
+0.5 ns, 1e-4 run. The level column is the largest change of V_bq at the
+decoder's sampling instants; the smallest level there was 17.8 mV.
+
+===============  ==========  =========  ===========  =============
+Step limit       reltol      Time       Time points  Largest change
+===============  ==========  =========  ===========  =============
+0.5 ns           1e-4        182 s      24534        (reference)
+1 ns             1e-4        123 s      12668        0.18 mV
+2 ns             1e-4        161 s      12177        0.75 mV
+none (10 ns)     1e-4        162 s      12158        0.69 mV
+1 ns             1e-3        102 s      12378        0.13 mV
+2 ns             1e-3        54 s       6420         0.79 mV
+===============  ==========  =========  ===========  =============
+
+No decision of rx_out changed in any of them, and the supply current moved
+by less than 0.01 %. At 2 ns and reltol 1e-4 the error control rejects many
+steps, which is why it is slower than 1 ns. The chain transients now find the
+operating point at reltol 1e-4 and set reltol 1e-3 and a 2 ns step limit for
+the transient only. In `signoff sim` runs of commit 6752e83 the ber bench at
+slow and fast again decoded 127 bits with no error, the step bench at tt gave
+2 us for both steps, and the carrier bench at slow gave 3.5 us, the same
+figures as before.
+
+The whole chain still costs about 10 s of CPU per simulated microsecond on an
+idle core, and several times that when eight runs share the machine, so the
+ber and mismatch benches stay the longest runs of CI.
