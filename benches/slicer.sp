@@ -102,7 +102,8 @@ let delay_fall = mean((high_mid - positive) * dt * window) * (count - 1)
 
 * supply current with the output held low, before the first trip
 let window = (start ge 0.5u) * (start lt 1u)
-let idd = mean(i(vslicer)[0,count-2] * dt * window) * (count - 1) / 0.5u
+let span = mean(dt * window) * (count - 1)
+let idd = mean(i(vslicer)[0,count-2] * dt * window) * (count - 1) / span
 
 * output edges on the clean ramps and on the ramps with ripple
 let level = high gt 0.5
