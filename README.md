@@ -39,9 +39,12 @@ the specification is taken at the default codes.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/amrx.toml in a run of .ci/run on a fresh clone of commit
-74517c4 with an empty HOME, on 21 December 2026. The biquad is the extracted layout (capacitance only) and the other
-blocks are schematics with junction areas and estimated wire loads. Every figure is at the default trim codes and
-25 mA unless the row says otherwise.
+4b010af with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
+whole .ci/run took 2094 s, its `signoff run` of signoff/amrx.toml 1759 s for the rows and 247 s for the two faults.
+The biquad is the extracted layout (capacitance only) and the other blocks are schematics with junction areas and
+estimated wire loads. Model rows come from the real-number model with its parameters fitted in the same run. Every
+figure is at the default trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same
+figures as a datasheet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -51,43 +54,51 @@ blocks are schematics with junction areas and estimated wire loads. Every figure
 | gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.08 / 39.93 / 39.82 | 40.26 / 40.05 / 39.97 | 39.88 / 39.73 / 39.60 |
 | bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.10 | 5.92 | 8.34 |
 | attenuation at 80 MHz (dB) | at least 40 | 63.4 | 69.9 | 58.5 |
-| f_lower (own), PA 15 / 25 / 35 mA (kHz) | 70 to 140 | 100.1 / 112.8 / 113.4 | 94.2 / 103.9 / 111.0 | 102.7 / 117.4 / 112.7 |
+| f_lower (own, 25 mA), with 15 / 25 / 35 mA printed (kHz) | 70 to 140 | 100.1 / 112.8 / 113.4 | 94.2 / 103.9 / 111.0 | 102.7 / 117.4 / 112.7 |
 | noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 19.7 / 21.1 / 23.5 | 19.6 / 21.8 / 24.7 | not a row |
 | noise at the slicer input, 1 kHz to 50 MHz (mVrms) | printed | 2.61 | 2.31 | 2.96 |
 | supply_current (mA) | at most 2.2 | 1.14 | 0.74 | 1.68 |
 | pm_sense / pm_cmfb / pm_servo (deg) | at least 45 | 59.5 / 72.7 / 83.4 | 60.6 / 73.0 / 83.3 | 57.7 / 72.3 / 83.7 |
 | startup after a 1 / 100 us ramp (us) | at most 10 | 1.04 / 0 | 6.92 / 0 | 0.17 / 0 |
+| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.43 | 0.39 | 0.45 |
+| ber_model_stretch: model, 10,000 bits at 0.3 mV with noise | 0 (stretch) | 0 | 0 | 0 |
+| model_ber_05 (own): model, 10,000 bits at 0.5 mV with noise | 0 | 0 | 0 | 0 |
+| model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | 2.5 | 2.5 |
+| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 2.2 | 9.1 |
 | sense_loop_gain (own, dB) | at least 40 | 53.4 | 54.4 | 45.4 |
-| sense_tap_gain (own, kohm) | at least 3.5 | 4.69 | 5.09 | 4.26 |
+| sense_tap_gain (own, kohm) | at least 3.5 | 4.69 | 5.10 | 4.26 |
 | sense_pm (own, sense amplifier alone, deg) | at least 45 | 70.1 | 71.1 | 68.3 |
-| op_point rows (own): V_bq move from the point, worst bench (mV) | at most 1 | 0.14 | 0.05 | 0.12 |
+| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.05 | 0.07 | 0.11 |
+| slicer_delay / slicer_current (own) | 30 ns / 150 uA | 15.4 ns / 78.2 uA | 18.5 ns | 13.7 ns |
+| slicer_trip / slicer_hysteresis (own, 40 seeds at tt) | at most 4.5 / at least 1 mV | worst 2.76 / smallest 1.73 | | |
 | ber_mismatch: worst of 20 seeds, two samples | 0 | 0 and 0 | | |
-| model_gain, ber_model_stretch | | not built | | |
 
-The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down). The worst seeds
-were 5 (3.70 mV) and 31 (2.85 mV), and their ber transients decoded every bit. The decision margin of the worst seed,
-the smallest level of the 0.5 mV pattern at the slicer input over the decoder's sampling instants less its trip
-distance (margin_mv), was 9.14 mV for seed 5 and 9.95 mV for seed 31.
+The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down), with the trips from
+dc sweeps of a probe at the slicer input. The worst seeds were 5 (3.45 mV) and 31 (2.55 mV), and their ber
+transients decoded every bit. The decision margin of the worst seed, the smallest level of the 0.5 mV pattern at the
+slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 9.31 mV for seed 5 and
+10.11 mV for seed 31.
 
 The own rows on the gain codes gave the following figures in the same run. At code 11 and slow the chain found no
 operating point by Newton. The loops bench there took its point from ngspice's transient fallback (its figure is in
-parentheses), and the ac bench found none (signoff/pending).
+parentheses), and the ac bench found none (signoff/pending, doc/notes/amrx_servo_range_code11.rst).
 
 | Figure | Corner | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|
+| chain gain at 1 MHz (dB), ac | tt | 36.97 | 39.93 | 42.80 | 45.66 |
+| upper corner (MHz), ac | tt / slow / fast | 8.08 / 6.94 / 9.34 | 7.10 / 5.92 / 8.34 | 6.53 / 5.43 / 7.86 | 6.33 / no point / 7.94 |
 | pm_sense in the chain (deg), loops | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / (56.3) / 59.3 |
 | sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
-| upper corner (MHz), ac | slow | 6.94 | 5.92 | 5.43 | no point |
 
-The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS. Its CMFB loops, simulated
-on the extracted netlist with the real servo and slicer as loads, have 82.8, 81.8 and 83.3 deg of phase margin at tt,
-slow and fast (`signoff run signoff/amrx_biquad.toml` on commit a9be22c, SIGNOFF PASS). The layout covers 0.082 mm2
-and adds 4.86 pF of wiring capacitance. The planted faults are tests/faults/sense_miller_decimal.patch (the sense
-amplifier's Miller capacitors cut to a tenth, aimed at sense_pm) and tests/faults/biquad_cmfb_gate.patch (a CMFB
-mirror gate on the wrong net in the layout script, aimed at cmfb_phase_margin). The faults check caught the first in
-that run (sense_pm fails) and the second in the biquad run. The `signoff run` of signoff/amrx.toml took 4505 s in that
-run; its verdict was SIGNOFF FAIL, because the row bandwidth_gain_codes had no figure at code 11 and slow and was not
-yet in signoff/pending, which now lists it. Its other failures were all on the pending list.
+The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS in the same CI run. Its
+CMFB loops, simulated on the extracted netlist with the real servo and slicer as loads, have 82.8, 81.8 and 83.3 deg
+of phase margin at tt, slow and fast (SIGNOFF PASS). The layout covers 0.082 mm2 and adds 4.86 pF of wiring
+capacitance. The planted faults are tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors
+cut to a tenth, aimed at sense_pm), tests/faults/servo_pair_finger_width.patch (one servo input device drawn 10 um
+wide instead of 20 um, aimed at the model's model_ber_05) and tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate
+on the wrong net in the layout script, aimed at cmfb_phase_margin). The faults check caught all three in the CI run.
+The verdict of signoff/amrx.toml was SIGNOFF OPEN: every failing item was on the pending list (the three gain code 11
+rows at slow). The stretch upper corner was missed at slow (5.92 MHz), and the stretch model row was met.
 
 ### 2.1 Gain codes
 
@@ -108,8 +119,7 @@ at code 11 (doc/notes/amrx_sense_trim_servo_range.rst). Codes 10 and 11 switch o
 through transmission gates, so the sense loop's crossover stays near its code 01 value
 (doc/notes/amrx_sense_gain_code_compensation.rst).
 
-Chain gain at 1 MHz was 36.97, 39.93, 42.80 and 45.65 dB at tt for the four codes (schematic biquad, commit
-7e2f226). At code 11 the servo nears its limit at 25 mA at fast, where the lower corner falls to 47 kHz.
+Chain gain at 1 MHz was 36.97, 39.93, 42.80 and 45.66 dB at tt for the four codes in the CI run (extracted biquad). At code 11 the servo nears its limit at 25 mA at fast, where the lower corner falls to 47 kHz.
 
 ### 2.2 Corner codes
 
@@ -135,7 +145,8 @@ tt and code 01, with ties going to code 01. f0 is the frequency at which the biq
 90 degrees more than at 1 kHz. The biquad is simulated alone, driven from vcm through 0.5 kohm of rppd (the sense
 amplifier's output resistance), with the servo and slicer inputs as its load. The target is simulated again in every
 run, from a copy of the corner's header with the typical models, temperature and supply. The following figures come
-from `signoff sim signoff/amrx.toml tune --corner tt,slow,fast -j 1` on commit ac35dca, extracted biquad.
+from the CI run (extracted biquad); `signoff sim signoff/amrx.toml tune --corner tt,slow,fast` on commit ac35dca gave
+the same.
 
 | Corner | f0, code 00 / 01 / 10 / 11 (MHz) | Target (MHz) | Code | f0 error |
 |---|---|---|---|---|
@@ -147,13 +158,18 @@ The project's row tuned_f0 holds the error within 10 % at every corner.
 
 ### 2.4 Plots
 
-The datasheet's plots are made by tools/plots.py from the records of a signoff run (`make plots`). Figure 1
-(doc/plot_gain.png) is the chain's gain from the ammeter drop to the slicer input at 25 mA and the default codes,
-from the ac bench's records of `signoff sim signoff/amrx.toml ac --corner tt,slow,fast` on commit ac35dca, extracted
-biquad. The step recovery (doc/plot_step.png) and the model's bit errors against step size (doc/plot_ber.png) are
-drawn by the same script from a whole run, which must hold the step bench's and the model bench's records.
+The datasheet's plots are written by tools/plots.py from the records of a signoff run (`make plots RUN=path`); the
+committed PNGs were drawn from the CI run's folder. Figure 1 (doc/plot_gain.png) is the chain's gain from the ammeter
+drop to the slicer input at 25 mA and the default codes at tt, slow and fast (ac bench, extracted biquad). Figure 2
+(doc/plot_step.png) is V_bq and rx_out around the two 10 mA steps at tt (step bench, extracted biquad). Figure 3
+(doc/plot_ber.png) is the model's bit errors in 2,000 bits against the step size at tt with noise injected (model
+bench).
 
 ![Figure 1: chain gain at tt, slow and fast](doc/plot_gain.png)
+
+![Figure 2: step recovery at tt](doc/plot_step.png)
+
+![Figure 3: model bit errors against step size](doc/plot_ber.png)
 
 ## 3 Use
 
@@ -163,7 +179,8 @@ Two commands set the project up and check it, from the project's root:
     make test    # what CI runs: netlists, layout, stimuli, measurement tests, then signoff on each configuration
 
 `make crossings` runs the short benches once at the crossings of the ranges (doc/crossings.rst); it is not part of CI.
-`make plots` draws the datasheet's plots from the signoff run in build/signoff/amrx, or from another run given as
+`make area` prints the device footprints of every block from its netlist (tools/device_area.py), which the datasheet's
+area table doubles for the blocks that are not drawn. `make plots` draws the datasheet's plots from the signoff run in build/signoff/amrx, or from another run given as
 `RUN=path`. It fails, naming the file, where a record it needs is missing or garbled.
 
 The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 (standard library only, except `make plots`, which installs matplotlib from PyPI into a venv under build/) and a Python with the
@@ -187,4 +204,4 @@ are not met yet and parts that are not built yet are listed in signoff/pending, 
 | tests/ | tests of every measurement the project writes, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations of the chain and of the drawn biquad, the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners for `make crossings` |
-| doc/ | design review table, crossings, design notes, the layout picture and the plots |
+| doc/ | the datasheet (doc/datasheet.rst), design review table, crossings, design notes, the layout picture and the plots |
