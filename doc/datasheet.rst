@@ -178,10 +178,12 @@ run of .ci/run on a fresh clone of commit 4b010af with an empty HOME, on 21
 December 2026 (the CI run). In that run the biquad core is the extracted
 layout (capacitance only), and the sense amplifier, servo, slicer and bias
 are schematics with junction areas and estimated wire loads. The view column
-says which: extracted marks the chain with its extracted biquad, schematic a
-block simulated alone from its schematic, and model the real-number model
-with parameters fitted in the same run. Every figure is at the default trim
-codes and 25 mA unless the conditions say otherwise. Typical is the tt
+says which: extracted marks a bench that holds the extracted biquad,
+schematic a block simulated alone from its schematic, and model the
+real-number model with parameters fitted in the same run. The sense bench
+holds the sense amplifier with the extracted biquad as its load and the servo
+replaced by a sink, and the slicer bench holds the slicer alone. Every figure
+is at the default trim codes and 25 mA unless the conditions say otherwise. Typical is the tt
 corner, and worst is the worst of tt, slow and fast, with the corner named.
 
 The rows of the specification are given in the following table.
@@ -279,7 +281,7 @@ The rows of the specification are given in the following table.
      - at most 10 us
      - 1.04 us
      - 6.92 us (slow, 1 us ramp)
-     - schematic
+     - extracted
    * - Model against transistors, gain at 1 MHz
      - same corner
      - at most 1 dB
@@ -330,13 +332,13 @@ solution.
      - at least 40 dB
      - 53.4 dB
      - 45.4 dB (fast)
-     - schematic
+     - extracted
    * - Sense loop phase margin, alone
      - every gain code
      - at least 45 deg
      - 70.1 deg
      - 56.2 deg (fast, code 00)
-     - schematic
+     - extracted
    * - Sense loop phase margin in the chain
      - every gain code
      - at least 45 deg
@@ -348,7 +350,7 @@ solution.
      - at least 3.5 kohm
      - 4.69 kohm
      - 4.26 kohm (fast)
-     - schematic
+     - extracted
    * - Upper corner at every gain code
      - slow
      - at least 4 MHz
@@ -460,9 +462,10 @@ The real-number model (model/, doc/notes/model_structure.rst) runs the chain
 at a fixed 1 ns step in Icarus. The model bench simulates each block alone at
 the corner of its run, fits the model's parameters, and compares the model's
 gain at 1 MHz with the transistor chain's .ac in the same run
-(doc/notes/bench_model_fits.rst). Noise is injected as seeded Gaussian
-samples sized from the .noise densities of the sense amplifier and the
-biquad at 1 MHz. The following table gives the model's figures from the CI
+(doc/notes/bench_model_fits.rst). The transistors are silent in a
+transient, so the noise of the model's long records is an estimate: seeded
+Gaussian samples sized from the .noise densities of the sense amplifier and
+the biquad at 1 MHz. The following table gives the model's figures from the CI
 run.
 
 .. list-table::
