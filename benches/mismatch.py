@@ -9,18 +9,16 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from deck import BenchError, figures, run_in  # noqa: E402
+
 SEEDS_PER_SAMPLE = 20
 LEAD_NS = 3000.0
 BITS = 127
 BIT_NS = 500.0
 LATENCY_NS = 100.0
 SWEEPS_AT_ONCE = 3
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROOT = os.getcwd()
-
-
-class BenchError(Exception):
-    pass
 
 
 def seeds_for(sample_seed):
@@ -50,18 +48,6 @@ def worst_seed(results):
     if not results:
         raise BenchError("no seed gave a result")
     return max(sorted(results), key=lambda seed: trip_distance(*results[seed]))
-
-
-def figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the ngspice output")
-    return found
 
 
 def split_lines(path, what):
@@ -150,22 +136,10 @@ def decision_margin(times, level, pattern, v_bq, distance, instants):
 
 
 def run_deck(deck, folder, header, cells, points=""):
-    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, deck)) as handle:
         text = handle.read().replace("$ROOT", ROOT)
-    files = {"header.spice": header, "cells.spice": cells + "\n", "nodeset.inc": points, "run.sp": text}
-    for name, content in files.items():
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(content)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or "Error" in output:
-        raise BenchError(f"ngspice failed in {folder}, see run.log")
-    if "Transient op" in output:
-        raise BenchError(f"the point in {folder} came from ngspice's transient fallback, see run.log")
-    return result.stdout
+    return run_in(folder, {"header.spice": header, "cells.spice": cells + "\n",
+                           "nodeset.inc": points, "run.sp": text})
 
 
 def main():

@@ -7,20 +7,17 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from deck import BenchError, figures, run_in  # noqa: E402
 
 CODES = (0, 1, 2, 3)
 DEFAULT_CODE = 1
 RUNS_AT_ONCE = 2
 DECK = "benches/tune_biquad.sp"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ROOT = os.getcwd()
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -97,39 +94,12 @@ def typical_header(header, corner):
 # Runs
 # ----------------------------------------------------------------------------
 
-def figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{match.group(1)} = {match.group(2)} is no number")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the ngspice output")
-    return found
-
-
 def run_deck(folder, header, cells, code):
-    os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, DECK)) as handle:
         deck = handle.read()
-    files = {"header.spice": header, "cells.spice": cells + "\n",
-             "code.inc": f".param fc_code = {code}\n", "run.sp": deck}
-    for name, content in files.items():
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(content)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or "Error" in output:
-        raise BenchError(f"ngspice failed in {folder}, see run.log")
-    if "Transient op" in output:
-        raise BenchError(f"the point in {folder} came from ngspice's transient fallback, see run.log")
-    return figures(result.stdout, ("f0_mhz",))["f0_mhz"]
+    output = run_in(folder, {"header.spice": header, "cells.spice": cells + "\n",
+                             "code.inc": f".param fc_code = {code}\n", "run.sp": deck})
+    return figures(output, ("f0_mhz",))["f0_mhz"]
 
 
 def main():
