@@ -27,6 +27,9 @@ cload    rx_out  0  50f
 
 .control
 set num_threads=1
+* no transient fallback: a point that Newton, gmin and source stepping miss
+* fails the run instead of handing on an unfinished point
+optran 1 1 1 0 1n 0
 
 * data step scaled to the ammeter at this corner
 op

@@ -39,6 +39,9 @@ iz_cmfb2 0 b_cmfb2 dc 0 ac 0
 
 .control
 set num_threads=1
+* no transient fallback: a point that Newton, gmin and source stepping miss
+* fails the run instead of handing on an unfinished point
+optran 1 1 1 0 1n 0
 
 op
 foreach loop sense servo cmfb1 cmfb2

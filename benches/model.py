@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import fit  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "sim", "amrx_model.vvp")
-RUNS_AT_ONCE = 2
+RUNS_AT_ONCE = 4  # decks and model runs at once; the fault run has the machine nearly to itself
 NOISE_HZ = 1e6
 GAIN_HZ = 1e6
 SINE_MV = 0.2
@@ -272,7 +272,7 @@ def main():
     for name in fit.NAMES:
         print(f"  {name:<20} {params[name]:.6g}")
 
-    # model runs two at a time
+    # model runs four at a time
     jobs = {
         "gain": lambda: fit.figures(run_model(params_file, f"+sine_hz={GAIN_HZ:.0f}", f"+sine_mv={SINE_MV}",
                                               "+noise=0"), ("gain_db",))["gain_db"],
