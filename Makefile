@@ -70,12 +70,12 @@ build/sim/miller_tb.vvp: tb/miller_tb.sv rtl/miller_check.sv rtl/prbs7.sv | buil
 	$(IVERILOG) -o $@ $^
 
 # 4 preamble ones set the slicer before the checked bits at 3 us
-# ber: 127 bits; step: 100 bits, steps at bits 0 and 50; carrier: 50 bits, on at bit 0
+# ber: 127 bits; step: 70 bits, steps at bits 0 and 35; carrier: 50 bits, on at bit 0
 build/stim/ber.inc: build/sim/miller_stim.vvp | build/stim
 	vvp -n $< +bits=127 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
 
 build/stim/step.inc: build/sim/miller_stim.vvp | build/stim
-	vvp -n $< +bits=100 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
+	vvp -n $< +bits=70 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@
 
 build/stim/carrier.inc: build/sim/miller_stim.vvp | build/stim
 	vvp -n $< +bits=50 +lead_ns=3000 +preamble_bits=4 +edge_ns=20 +out=$@

@@ -7,6 +7,10 @@
 
 .param ipa_ma = 25
 .param gain_code = 1
+* 0: the sense loop alone, for the gain-code rows, which read only its margin
+* and the point; each further loop costs two more operating points
+.param all_loops = 1
+.csparam all_loops = {all_loops}
 
 vdd      vdd      0  {vdd}
 vammeter amm_n    0  0
@@ -44,7 +48,11 @@ set num_threads=1
 optran 1 1 1 0 1n 0
 
 op
-foreach loop sense servo cmfb1 cmfb2
+set loops = ( sense )
+if all_loops > 0
+  set loops = ( sense servo cmfb1 cmfb2 )
+end
+foreach loop $loops
   alter vz_$loop acmag = 1
   ac dec 20 100 1g
   wrdata tv_$loop v(a_$loop) v(b_$loop)

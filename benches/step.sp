@@ -1,4 +1,4 @@
-* amrx step: PA current up 10 mA and back after 25 us, data running
+* amrx step: PA current up 10 mA and back after 17.5 us, data running
 * ============================================================================
 * step.sp            recovery after a 10 mA PA step, both directions
 * ============================================================================
@@ -14,8 +14,8 @@
 vdd      vdd     0  {vdd}
 vammeter amm_n   0  0
 
-* steps at the starts of bits 0 and 50
-vlevel   level   0  pwl(0 {ipa_ma} 3u {ipa_ma} 3.02u {ipa_ma+10} 28u {ipa_ma+10} 28.02u {ipa_ma})
+* steps at the starts of bits 0 and 35
+vlevel   level   0  pwl(0 {ipa_ma} 3u {ipa_ma} 3.02u {ipa_ma+10} 20.5u {ipa_ma+10} 20.52u {ipa_ma})
 vripple  ripple  0  1
 vscale   scale   0  0.5m
 xpa      amm_p 0 level pattern scale ripple pa
@@ -47,7 +47,7 @@ save v(rx_out) v(xdut.bq_p) v(xdut.bq_n)
 * record this moved V_bq at the sampling instants by at most 0.8 mV against
 * 0.5 ns at 1e-4, and ran 3.4 times faster
 option reltol=1e-3
-tran 0.5n 53.2u 0 2n
+tran 0.5n 38.2u 0 2n
 let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
 meas tran v_bq_start find v_bq at=0
 meas tran v_bq_end avg v_bq from=1u to=1.2u

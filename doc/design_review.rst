@@ -48,8 +48,9 @@ fix column of a later row gives none, the finding is open.
      - With both steps in one record, the first step's recovery figure
        included the second step's burst.
      - serious
-     - Each step is scored up to the next step, in windows of at least
-       25 us; a step after which no bit is right scores its whole window.
+     - Each step is scored up to the next step, in windows of 17.5 us,
+       longer than the 15 us limit; a step after which no bit is right
+       scores its whole window.
      - row recovery; tests/test_miller_check.py, windows in both orders
    * - R4
      - A closed-loop operating point latches the slicer, and adding two

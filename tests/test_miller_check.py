@@ -81,17 +81,17 @@ class Decoder(unittest.TestCase):
         self.assertGreater(figures["bit_errors"], 30)
 
     def test_worse_window_first(self):
-        wrong = list(range(0, 10)) + [50, 51, 52]
-        figures = self.decode(self.with_wrong_bits(self.step, wrong), 100, 53.2e-6,
-                              "+step_a=0", "+step_b=50")
+        wrong = list(range(0, 10)) + [35, 36, 37]
+        figures = self.decode(self.with_wrong_bits(self.step, wrong), 70, 38.2e-6,
+                              "+step_a=0", "+step_b=35")
         self.assertAlmostEqual(figures["first_bit_a_us"], 5.0)
         self.assertAlmostEqual(figures["first_bit_b_us"], 1.5)
         self.assertAlmostEqual(figures["first_bit_us"], 5.0)
 
     def test_worse_window_second(self):
-        wrong = [0, 1, 2] + list(range(50, 60))
-        figures = self.decode(self.with_wrong_bits(self.step, wrong), 100, 53.2e-6,
-                              "+step_a=0", "+step_b=50")
+        wrong = [0, 1, 2] + list(range(35, 45))
+        figures = self.decode(self.with_wrong_bits(self.step, wrong), 70, 38.2e-6,
+                              "+step_a=0", "+step_b=35")
         self.assertAlmostEqual(figures["first_bit_a_us"], 1.5)
         self.assertAlmostEqual(figures["first_bit_b_us"], 5.0)
         self.assertAlmostEqual(figures["first_bit_us"], 5.0)
@@ -99,16 +99,16 @@ class Decoder(unittest.TestCase):
     def test_later_error_restarts_the_window(self):
         # a lone error late in the window sets the figure, not the early burst
         wrong = [0, 1, 2, 30]
-        figures = self.decode(self.with_wrong_bits(self.step, wrong), 100, 53.2e-6,
-                              "+step_a=0", "+step_b=50")
+        figures = self.decode(self.with_wrong_bits(self.step, wrong), 70, 38.2e-6,
+                              "+step_a=0", "+step_b=35")
         self.assertAlmostEqual(figures["first_bit_a_us"], 15.5)
 
     def test_no_correct_bit_scores_the_window(self):
-        wrong = [49]
-        figures = self.decode(self.with_wrong_bits(self.step, wrong), 100, 53.2e-6,
-                              "+step_a=0", "+step_b=50")
-        self.assertAlmostEqual(figures["first_bit_a_us"], 25.0)
-        self.assertAlmostEqual(figures["first_bit_us"], 25.0)
+        wrong = [34]
+        figures = self.decode(self.with_wrong_bits(self.step, wrong), 70, 38.2e-6,
+                              "+step_a=0", "+step_b=35")
+        self.assertAlmostEqual(figures["first_bit_a_us"], 17.5)
+        self.assertAlmostEqual(figures["first_bit_us"], 17.5)
 
     def test_missing_record_fails(self):
         result = run(["vvp", "-n", DECODER, "+samples=/nonexistent/rx_out.txt", "+vth=0.6",

@@ -14,7 +14,7 @@ STEP_CORNER = "tt"
 BER_CORNER = "tt"
 
 # the +10 mA and -10 mA steps of benches/step.sp, and the span shown after each
-STEPS_US = (("+10 mA", 3.0), ("-10 mA", 28.0))
+STEPS_US = (("+10 mA", 3.0), ("-10 mA", 20.5))
 WINDOW_US = (-1.0, 16.0)
 
 WIDTH_IN = 6.4

@@ -194,8 +194,8 @@ and the bias settled 1.11 us after a 1 us supply ramp at tt. At code 11
 and 35 mA (38 mV at fast) the DC lies beyond the servo's range, where V_bq
 stood at 183 mV at fast, and no row asks for that point.
 
-6 Status
---------
+6 Status after attempt 11
+-------------------------
 
 Attempt 11 holds the DC of 25 mA at code 11 at every corner, and the ac and
 loops benches find their point there at slow. The lower corner at code 11
@@ -221,3 +221,72 @@ add about 33 uA to the 1.14 mA at tt by count. The sense bench holds no
 servo and was not rerun. Gain codes 00, 10 and 11 were not judged at tt,
 nor 00 and 10 at slow and fast, and the noise at slow, the startup at slow
 and fast and the loops bench at codes 00 and 10 were not run.
+
+7 Attempts 12 to 14: the Newton path itself
+-------------------------------------------
+
+The decks of these attempts are the ac and loops runs of the clean-clone CI
+run of commit f81f66b (schematic cells, extracted biquad in the ac bench,
+the schematic biquad with opened CMFB loops in the loops bench), and the
+noise, ber, step and carrier runs of the same run, 57 in all. Each was cut
+to ``op`` alone with ngspice's transient fallback switched off
+(``optran 1 1 1 0 1n 0``), so a run either finds its point by Newton, gmin
+or source stepping or fails. Plain Newton fails at every one of the 57
+points, and dynamic gmin stepping finds 55 of them; the two that fail are
+the ac and loops runs at code 11 and slow.
+
+===  =================================================  ==========================================  =======
+No.  Change                                             Result at code 11, slow (57 points)         Verdict
+===  =================================================  ==========================================  =======
+12a  every rppd of one block replaced by an ideal       sense or servo ideal: converged, V_bq =     dropped
+     resistor of its value at slow                      1.4905 mV; bias, biquad or slicer failed
+12b  one resistor at a time                             servo R1 alone or the sense ladder RF1      dropped
+                                                        alone converged
+12c  every rppd ideal, all 57 points                    55 converged; loops at code 11 slow and     dropped
+                                                        noise at tt, -20 C failed
+12d  full .nodeset from the converged point             converged in 2 s; without the biquad's      dropped
+                                                        nodes, or from the tt point, failed
+12e  .nodeset of the idle states of the boost and       ac at code 11 slow and noise at tt, -20 C   dropped
+     anti-windup comparators and the bias start-up      failed (loops runs not tried)
+13a  itl1 500; itl2 100, 200 or 500; gminfactor 2, 3    code 11 slow failed under every setting     dropped
+     or 30; gmin 1e-10; noopiter; abstol 1e-10 with
+     vntol 1e-5; gminsteps 20
+13b  a second op with other options after a failed      the run's point was found, but signoff      dropped
+     first one                                          voids a run on the first op's error lines
+14a  anti-windup removed (diagnosis only)               ac converged; loops at code 11 slow, ac     dropped
+                                                        and loops at code 00 slow and noise at
+                                                        tt, -20 C failed
+14b  boost removed; boost and anti-windup removed       all 17 slow points failed; 4 others failed  dropped
+14c  slicer replaced by 1 Mohm (diagnosis only)         ac at codes 00 and 11 slow failed (loops    dropped
+                                                        runs not valid without it)
+14d  tails M17, M18 at m=9, 10 or 12 with wider tail    at m=12 code 11 slow converged in both      dropped
+     cascodes and R3 at 45 to 57 um, each with the      benches, at m=9 or 10 its loops run
+     default solver settings, gminfactor 5 or itl2      failed; 11 of the 12 failed the loops run
+     100 (12 variants)                                  at code 11 and tt; 1 to 5 points failed
+                                                        in each
+===  =================================================  ==========================================  =======
+
+Attempts 12 and 14 replace parts of the circuit for diagnosis only; none of
+them is a design. They show that no single block or device decides the
+failure: whatever is taken out or changed, gmin stepping misses one to five
+points of the 57, and which ones moves with every change. What stays is
+that code 11 at slow fails with the circuit as drawn under every solver
+setting, which points to the servo's source side near its compliance there
+(M33 in triode above about 22 mA, section 2) rather than to chance, while
+the doubled tails that move that point away (attempts 11 and 14d) bring a
+failure of their own at code 11 and tt in the loops bench.
+
+8 Status
+--------
+
+The chain benches (ac, loops, noise, ber, step, carrier, the mismatch decks
+and the model bench's chain .ac) now switch ngspice's transient fallback
+off, so a point that Newton, gmin and source stepping miss fails its run
+instead of handing on an unfinished point. At code 11 and slow the ac and
+loops runs therefore stop with no figure, and op_point_ac,
+bandwidth_gain_codes, op_point_loops and pm_sense_gain_codes stay open there
+(signoff/pending); no locked row reads those runs. A fix needs either a
+servo whose source side keeps its headroom at code 11 and slow without the
+failure that the larger tails bring, or a DC continuation that the deck
+benches can carry (a dc sweep of the PA current reaches the point, section
+2, but the ac analysis starts its own point from scratch).

@@ -27,6 +27,14 @@ chain bench converges at tt, slow and fast without the transient fallback
 optran. Each chain bench prints op_drift_mv, the change of V_bq over a short
 transient started from its point, and the project's rows hold it below 1 mV.
 
-At gain code 11 and the slow corner the chain still finds no point by Newton,
-and the ac and loops benches there take theirs from the fallback; the rows
-op_point_ac and op_point_loops hold the drift at every gain code and show it.
+At gain code 11 and the slow corner the chain still finds no point by Newton.
+The ac and loops benches there took theirs from the fallback, which ended
+unsettled (the loops bench read a drift of 61.8 mV; the ac bench's second
+one stopped on a too-small step), and the two runs ended four to five
+minutes after the other runs of their benches in the CI run of f81f66b. The
+chain benches (ac, loops, noise, ber, step, carrier, the
+mismatch decks and the model bench's chain .ac) now switch the fallback off
+with ``optran 1 1 1 0 1n 0``, so a point that Newton, gmin and source
+stepping miss fails its run at once and no figure rests on an unfinished
+point. The two runs at code 11 and slow therefore give no figure, and their
+rows stay open (doc/notes/amrx_servo_range_code11.rst, sections 7 and 8).
