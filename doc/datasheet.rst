@@ -174,7 +174,7 @@ crossings of these ranges were run outside CI (doc/crossings.rst).
 ============================
 
 The figures below come from the `signoff run` of signoff/amrx.toml in one
-run of .ci/run on a fresh clone of commit 4b010af with an empty HOME, on 21
+run of .ci/run on a fresh clone of commit 88bc169 with an empty HOME, on 21
 December 2026 (the CI run). In that run the biquad core is the extracted
 layout (capacitance only), and the sense amplifier, servo, slicer and bias
 are schematics with junction areas and estimated wire loads. The view column
@@ -214,7 +214,7 @@ The rows of the specification are given in the following table.
      - up and down, worse of the two
      - at most 15 us
      - 2.0 us
-     - 3.0 us (slow, fast)
+     - 3.5 us (fast)
      - extracted
    * - Passband gain at 1 MHz
      - PA 15, 25 and 35 mA
@@ -343,7 +343,7 @@ solution.
      - every gain code
      - at least 45 deg
      - 59.5 deg
-     - 50.3 deg (fast, code 00)
+     - 50.3 deg (fast, code 00); no point at code 11 slow, open
      - extracted
    * - Output rise per current sunk from the tap
      - 
@@ -361,7 +361,7 @@ solution.
      - ac, noise, loops, ber, step, carrier
      - at most 1 mV
      - 0.05 mV
-     - 0.11 mV (fast, ber); 61.8 mV at code 11 slow (loops), open
+     - 0.11 mV (fast, ber and step); no point at code 11 slow (ac, loops), open
      - extracted
    * - Slicer worse trip from zero
      - alone, 40 mismatch seeds
@@ -628,8 +628,8 @@ prints. In the CI run they were the following.
      - Status
    * - Gain code 11 at slow
      - Newton finds no point in the ac and loops benches, so op_point_ac,
-       op_point_loops and bandwidth_gain_codes have no valid figure there.
-       A DC point exists; eleven attempts are recorded in
+       op_point_loops, bandwidth_gain_codes and pm_sense_gain_codes have no
+       figure there. A DC point exists; fourteen attempts are recorded in
        doc/notes/amrx_servo_range_code11.rst.
    * - Servo range at codes 00, 10 and 11
      - the DC is held up to about 33 and 24 mV at codes 10 and 11, and from
@@ -646,5 +646,3 @@ prints. In the CI run they were the following.
    * - Biquad area and wiring
      - 0.082 mm2 against 0.025 mm2, and 0.29 to 0.55 pF of wiring on the
        integrator nodes
-   * - CI time
-     - 2094 s for the CI run, against an aim of 30 minutes

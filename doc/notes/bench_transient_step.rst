@@ -37,3 +37,30 @@ figures as before.
 The whole chain still costs about 10 s of CPU per simulated microsecond on an
 idle core, and several times that when eight runs share the machine, so the
 ber and mismatch benches stay the longest runs of CI.
+
+CI time after the step limit
+----------------------------
+
+The clean-clone CI run of commit 493aac8 took 1882 s. Its 1588 s of rows
+were the machine's eight cores kept busy to the end, so only less work
+shortens it. The ac and loops runs at gain code 11 and slow no longer wait on
+the transient fallback (bench_operating_point_slow.rst), the model bench runs
+its decks and model runs up to four at a time, which took its fault run from
+242 to 206 s, and two benches were cut as follows.
+
+The loops bench computes the operating point nine times in a run, once for
+itself and once for each of its eight .ac analyses, and each point costs
+about 13 s of gmin stepping out of the run's 119 s (ngspice's rusage, tt).
+The gain-code rows read only the sense loop's margin and the point, so they
+use the same deck with ``all_loops = 0``, which measures the sense loop alone
+(bench loops_codes, three points a run). The margins at tt matched the full
+deck's to 0.01 deg. The step bench steps the PA current at bits 0 and 35
+instead of 0 and 50, so each step has a 17.5 us window against the 15 us
+limit, and its record is 38.2 us instead of 53.2 us. At tt the first step
+still took 2 us. The second took 0.5 us against 2 us before, as it now falls
+on another stretch of the data, and the worse of the two is the row's figure.
+
+With these changes the clean-clone CI run of commit 88bc169 took 1581 s,
+with 1250 s for the rows of signoff/amrx.toml and 244 s for its faults. Every
+figure it shares with the run of 493aac8 is the same, except the recovery at
+fast, 3.5 us against 3.0 us, where the second step now falls on other data.

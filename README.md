@@ -39,8 +39,8 @@ the specification is taken at the default codes.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/amrx.toml in a run of .ci/run on a fresh clone of commit
-4b010af with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
-whole .ci/run took 2094 s, its `signoff run` of signoff/amrx.toml 1759 s for the rows and 247 s for the two faults.
+88bc169 with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
+whole .ci/run took 1581 s, its `signoff run` of signoff/amrx.toml 1250 s for the rows and 244 s for the two faults.
 The biquad is the extracted layout (capacitance only) and the other blocks are schematics with junction areas and
 estimated wire loads. Model rows come from the real-number model with its parameters fitted in the same run. Every
 figure is at the default trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same
@@ -49,7 +49,7 @@ figures as a datasheet.
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
-| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.0 |
+| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.5 |
 | carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 0.5 | 3.5 | 3.0 |
 | gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.08 / 39.93 / 39.82 | 40.26 / 40.05 / 39.97 | 39.88 / 39.73 / 39.60 |
 | bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.10 | 5.92 | 8.34 |
@@ -80,14 +80,15 @@ slicer input over the decoder's sampling instants less its trip distance (margin
 10.11 mV for seed 31.
 
 The own rows on the gain codes gave the following figures in the same run. At code 11 and slow the chain found no
-operating point by Newton. The loops bench there took its point from ngspice's transient fallback (its figure is in
-parentheses), and the ac bench found none (signoff/pending, doc/notes/amrx_servo_range_code11.rst).
+operating point by Newton, and the chain benches do not fall back to a transient, so the ac and loops runs there gave
+no figure (signoff/pending, doc/notes/amrx_servo_range_code11.rst). The margins in the chain come from the loops deck
+with the sense loop alone (bench loops_codes).
 
 | Figure | Corner | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|
 | chain gain at 1 MHz (dB), ac | tt | 36.97 | 39.93 | 42.80 | 45.66 |
 | upper corner (MHz), ac | tt / slow / fast | 8.08 / 6.94 / 9.34 | 7.10 / 5.92 / 8.34 | 6.53 / 5.43 / 7.86 | 6.33 / no point / 7.94 |
-| pm_sense in the chain (deg), loops | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / (56.3) / 59.3 |
+| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / no point / 59.3 |
 | sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
 
 The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS in the same CI run. Its
@@ -97,7 +98,7 @@ capacitance. The planted faults are tests/faults/sense_miller_decimal.patch (the
 cut to a tenth, aimed at sense_pm), tests/faults/servo_pair_finger_width.patch (one servo input device drawn 10 um
 wide instead of 20 um, aimed at the model's model_ber_05) and tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate
 on the wrong net in the layout script, aimed at cmfb_phase_margin). The faults check caught all three in the CI run.
-The verdict of signoff/amrx.toml was SIGNOFF OPEN: every failing item was on the pending list (the three gain code 11
+The verdict of signoff/amrx.toml was SIGNOFF OPEN: every failing item was on the pending list (the four gain code 11
 rows at slow). The stretch upper corner was missed at slow (5.92 MHz), and the stretch model row was met.
 
 ### 2.1 Gain codes
