@@ -21,11 +21,14 @@ rpa      amm_p    0  1k
 * probe in series with the slicer's positive input only, so the servo holds
 * V_bq while it moves; swept up from below both trips, then down from above
 xdut     vdd 0 amm_p amm_n rx_out bq_p bq_n slicer_p ib_bias ib_bias 0 vdd 0 vdd amrx_probed
-vprobe   slicer_p bq_p  dc -20m
+vprobe   slicer_p bq_p  dc -10m
 cload    rx_out   0  50f
 
 .control
 set num_threads=1
+* no transient fallback: a point that Newton, gmin and source stepping miss
+* fails the run instead of handing on an unfinished point
+optran 1 1 1 0 1n 0
 
 save v(rx_out) v(bq_p) v(bq_n)
 op
@@ -34,11 +37,12 @@ print v_bq
 
 * each sweep point starts from the one before, so the slicer keeps its state
 * up to the fold; 0.1 mV steps. Newton needs more than the default 50
-* iterations to cross the fold: seed 21 stopped there with itl2 at 50
+* iterations to cross the fold: seed 21 stopped there with itl2 at 50.
+* The 40 seeds trip within 3.5 mV of zero; a trip beyond 10 mV fails its meas
 option itl2=400
-dc vprobe -20m 20m 0.1m
+dc vprobe -10m 10m 0.1m
 meas dc probe_up when v(rx_out)=$&trip rise=1
-dc vprobe 20m -20m -0.1m
+dc vprobe 10m -10m -0.1m
 meas dc probe_down when v(rx_out)=$&trip fall=1
 .endc
 .end

@@ -61,9 +61,11 @@ cload    out      0  50f
 set num_threads=1
 
 save v(out) v(pin_p) v(pin_n) i(vslicer)
-* a 2 ns step limit: against 1 ns the trips at tt moved by at most 0.01 mV,
-* the delay by 0.1 ns and the edge counts not at all, in less than half the time
-tran 0.5n 48u 0 2n
+* a 10 ns step limit, with the error control resolving the edges and the
+* ripple: against 2 ns the trips at tt moved by at most 0.007 mV, the delay
+* by less than 0.01 ns, and the edge counts and current not at all, in less
+* than half the time
+tran 0.5n 48u 0 10n
 
 * No meas below: a failed meas keeps its old value, and every figure here
 * feeds another. Each figure is an integral over a window of the record
