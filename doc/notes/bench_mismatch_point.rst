@@ -33,3 +33,9 @@ stopped at the fold of its down sweep: Newton did not converge within the
 default 50 iterations of a dc point, and ngspice's recovery from scratch
 failed there. With itl2 = 400 the same deck crossed the fold and gave trips of
 0.45 and -0.95 mV. The sweep sets itl2 = 400.
+
+The 40 seeds of the clean-clone CI run of commit 06d007d tripped between
+-2.25 and +3.45 mV of probe voltage, so the sweeps now run from -10 mV up and
+from +10 mV down. For seed 2 of sample 1 of that run the narrower sweeps gave
+the same trips (2.05 and 0.05 mV) in 30 s against 86 s on an idle machine. A
+seed that trips beyond 10 mV fails its meas, and with it the bench.

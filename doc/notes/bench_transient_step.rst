@@ -64,3 +64,14 @@ With these changes the clean-clone CI run of commit 88bc169 took 1581 s,
 with 1250 s for the rows of signoff/amrx.toml and 244 s for its faults. Every
 figure it shares with the run of 493aac8 is the same, except the recovery at
 fast, 3.5 us against 3.0 us, where the second step now falls on other data.
+
+The clean-clone CI run of commit 06d007d, which differs from 88bc169 in its
+documents alone, took 1966 s on the same machine with the same figures. Its
+ber runs took 876 to 964 s against 598 to 642 s, so the machine ran about
+1.4 times slower than in the run of 88bc169, and CI needs room for that. Two
+more cuts were made that leave the figures where they were. The slicer bench
+runs at a 10 ns step limit and lets the error control resolve its edges and
+its 80 MHz ripple: against 2 ns the trips at tt moved by at most 0.007 mV,
+the delay by less than 0.01 ns, and the edge counts and the supply current
+not at all, in 9.2 s against 20.7 s. The mismatch trips are swept over 10 mV
+each side instead of 20 mV (bench_mismatch_point.rst).

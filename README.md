@@ -44,7 +44,9 @@ whole .ci/run took 1581 s, its `signoff run` of signoff/amrx.toml 1250 s for the
 The biquad is the extracted layout (capacitance only) and the other blocks are schematics with junction areas and
 estimated wire loads. Model rows come from the real-number model with its parameters fitted in the same run. Every
 figure is at the default trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same
-figures as a datasheet.
+figures as a datasheet. After that run the slicer bench moved to a 10 ns step limit and the mismatch trips to sweeps
+of 10 mV each side, which moved the slicer's trips at tt by at most 0.007 mV and left the mismatch trips as they were
+(doc/notes/bench_transient_step.rst, doc/notes/bench_mismatch_point.rst).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
