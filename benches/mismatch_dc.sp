@@ -38,8 +38,10 @@ print v_bq
 * each sweep point starts from the one before, so the slicer keeps its state
 * up to the fold; 0.1 mV steps. Newton needs more than the default 50
 * iterations to cross the fold: seed 21 stopped there with itl2 at 50.
-* The 40 seeds trip within 3.5 mV of zero; a trip beyond 10 mV fails its meas
-option itl2=400
+* The 40 seeds trip within 3.5 mV of zero; a trip beyond 10 mV fails its meas.
+* reltol 1e-3 after the point halves the Newton iterations near the fold and
+* left the trips of seeds 1, 5, 13, 19, 21, 24, 29, 31 and 34 unchanged
+option itl2=400 reltol=1e-3
 dc vprobe -10m 10m 0.1m
 meas dc probe_up when v(rx_out)=$&trip rise=1
 dc vprobe 10m -10m -0.1m

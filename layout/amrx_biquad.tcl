@@ -253,11 +253,11 @@ row_end
 # unit: input pair gates, outputs, tail and load control
 proc gm_unit {name inp inn outp outn cmc} {
     mos ${name}_m5 sg13_lv_pmos 4 1 1 $outn $cmc vdd
-    mos ${name}_m1 sg13_lv_nmos 5 1 4 $outn $inp ${name}_s1
-    mos ${name}_m3 sg13_lv_nmos 4 2 8 ${name}_s1 ib vss
+    mos ${name}_m1 sg13_lv_nmos 10 1 2 $outn $inp ${name}_s1
+    mos ${name}_m3 sg13_lv_nmos 8 2 4 ${name}_s1 ib vss
     res ${name}_r1 1 56 ${name}_s1 ${name}_s2
-    mos ${name}_m4 sg13_lv_nmos 4 2 8 ${name}_s2 ib vss
-    mos ${name}_m2 sg13_lv_nmos 5 1 4 $outp $inn ${name}_s2
+    mos ${name}_m4 sg13_lv_nmos 8 2 4 ${name}_s2 ib vss
+    mos ${name}_m2 sg13_lv_nmos 10 1 2 $outp $inn ${name}_s2
     mos ${name}_m6 sg13_lv_pmos 4 1 1 $outp $cmc vdd
 }
 
@@ -288,15 +288,15 @@ proc cmfb_unit {name inp inn cmc} {
     mos ${name}_m10 sg13_lv_pmos 4 1 1 ${name}_x ${name}_x vdd
     mos ${name}_m9  sg13_lv_pmos 4 1 1 $cmc $cmc vdd
     set ::cursor [expr {$::cursor + 1.0}]
-    mos ${name}_m1 sg13_lv_nmos 4 1 4 ${name}_x $inp ${name}_sa1
-    mos ${name}_m2 sg13_lv_nmos 4 1 4 $cmc vcm ${name}_sa2
-    mos ${name}_m3 sg13_lv_nmos 4 2 4 ${name}_sa1 ib vss
-    mos ${name}_m4 sg13_lv_nmos 4 2 4 ${name}_sa2 ib vss
-    mos ${name}_m0 sg13_lv_nmos 4 2 2 ib ib vss
-    mos ${name}_m7 sg13_lv_nmos 4 2 4 ${name}_sb1 ib vss
-    mos ${name}_m8 sg13_lv_nmos 4 2 4 ${name}_sb2 ib vss
-    mos ${name}_m5 sg13_lv_nmos 4 1 4 ${name}_x $inn ${name}_sb1
-    mos ${name}_m6 sg13_lv_nmos 4 1 4 $cmc vcm ${name}_sb2
+    mos ${name}_m1 sg13_lv_nmos 8 1 2 ${name}_x $inp ${name}_sa1
+    mos ${name}_m2 sg13_lv_nmos 8 1 2 $cmc vcm ${name}_sa2
+    mos ${name}_m3 sg13_lv_nmos 8 2 2 ${name}_sa1 ib vss
+    mos ${name}_m4 sg13_lv_nmos 8 2 2 ${name}_sa2 ib vss
+    mos ${name}_m0 sg13_lv_nmos 8 2 1 ib ib vss
+    mos ${name}_m7 sg13_lv_nmos 8 2 2 ${name}_sb1 ib vss
+    mos ${name}_m8 sg13_lv_nmos 8 2 2 ${name}_sb2 ib vss
+    mos ${name}_m5 sg13_lv_nmos 8 1 2 ${name}_x $inn ${name}_sb1
+    mos ${name}_m6 sg13_lv_nmos 8 1 2 $cmc vcm ${name}_sb2
     res ${name}_r1 0.5 60 ${name}_sa1 ${name}_sa2
     res ${name}_r2 0.5 60 ${name}_sb1 ${name}_sb2
 }

@@ -31,26 +31,26 @@ C {lab_pin.sym} 1140 -360 0 1 {name=l15 lab=vdd}
 T {output diode, 20 uA
 mirrors 1:1 into each gm load on cmc} 1230 -385 0 0 0.2 0.2 {}
 T {----- sense pairs -----} 0 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l18 lab=x}
 C {lab_pin.sym} -20 -140 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 20 -110 0 1 {name=l20 lab=sa1}
 C {lab_pin.sym} 20 -140 0 1 {name=l21 lab=vss}
 T {senses inp
 W/L 16 at 10 uA for tail headroom at slow} 110 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l22 lab=cmc}
 C {lab_pin.sym} 540 -140 0 0 {name=l23 lab=vcm}
 C {lab_pin.sym} 580 -110 0 1 {name=l24 lab=sa2}
 C {lab_pin.sym} 580 -140 0 1 {name=l25 lab=vss}
 T {reference side, matched to M1} 670 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -140 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -140 0 0 {name=M5 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -170 0 1 {name=l26 lab=x}
 C {lab_pin.sym} 1100 -140 0 0 {name=l27 lab=inn}
 C {lab_pin.sym} 1140 -110 0 1 {name=l28 lab=sb1}
 C {lab_pin.sym} 1140 -140 0 1 {name=l29 lab=vss}
 T {senses inn, matched to M1} 1230 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -140 0 0 {name=M6 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -140 0 0 {name=M6 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -170 0 1 {name=l30 lab=cmc}
 C {lab_pin.sym} 1660 -140 0 0 {name=l31 lab=vcm}
 C {lab_pin.sym} 1700 -110 0 1 {name=l32 lab=sb2}
@@ -67,35 +67,35 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l36 lab=sb1}
 C {lab_pin.sym} 1420 30 0 1 {name=l37 lab=sb2}
 T {degeneration, matched to R1} 1530 -25 0 0 0.2 0.2 {}
 T {----- bias -----} 0 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l38 lab=sa1}
 C {lab_pin.sym} -20 240 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 20 270 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=l41 lab=vss}
-T {tail, 10 uA as 4 unit fingers} 110 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 240 0 0 {name=M4 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 10 uA as 2 unit fingers} 110 215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 240 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 210 0 1 {name=l42 lab=sa2}
 C {lab_pin.sym} 540 240 0 0 {name=l43 lab=ib}
 C {lab_pin.sym} 580 270 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 580 240 0 1 {name=l45 lab=vss}
 T {tail, matched to M3} 670 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 240 0 0 {name=M7 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 240 0 0 {name=M7 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 210 0 1 {name=l46 lab=sb1}
 C {lab_pin.sym} 1100 240 0 0 {name=l47 lab=ib}
 C {lab_pin.sym} 1140 270 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1140 240 0 1 {name=l49 lab=vss}
 T {tail, matched to M3} 1230 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=M8 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=M8 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 1 {name=l50 lab=sb2}
 C {lab_pin.sym} 1660 240 0 0 {name=l51 lab=ib}
 C {lab_pin.sym} 1700 270 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 1700 240 0 1 {name=l53 lab=vss}
 T {tail, matched to M3} 1790 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=M0 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 240 0 0 {name=M0 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 210 0 1 {name=l54 lab=ib}
 C {lab_pin.sym} 2220 240 0 0 {name=l55 lab=ib}
 C {lab_pin.sym} 2260 270 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 2260 240 0 1 {name=l57 lab=vss}
 T {half of the ib reference diode
-5 uA in two 4u/2u unit fingers
+5 uA in one 8u/2u unit finger
 the two CMFB cells share the 10 uA} 2350 215 0 0 0.2 0.2 {}

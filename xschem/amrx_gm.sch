@@ -32,7 +32,7 @@ C {lab_pin.sym} 580 -330 0 1 {name=l15 lab=outp}
 C {lab_pin.sym} 580 -360 0 1 {name=l16 lab=vdd}
 T {load, matched to M5} 670 -385 0 0 0.2 0.2 {}
 T {----- input pair and degeneration -----} 0 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -140 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} -20 -140 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 20 -110 0 1 {name=l19 lab=s1}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -140 0 1 {name=l20 lab=vss}
 T {input pair, W/L 20 at 20 uA keeps Vgs
 near 0.37 V so the tails stay
 saturated at ss, 1.08 V, -20 C} 110 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -140 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -170 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 540 -140 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 580 -110 0 1 {name=l23 lab=s2}
@@ -52,15 +52,15 @@ C {lab_pin.sym} 300 30 0 1 {name=l26 lab=s2}
 T {degeneration, 14.5 kOhm
 with 2/gm it sets Gm to 48 uS} 410 -25 0 0 0.2 0.2 {}
 T {----- tails -----} 0 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l31 lab=s1}
 C {lab_pin.sym} -20 240 0 0 {name=l32 lab=bias}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=l34 lab=vss}
-T {tail, 20 uA as 8 fingers of the
-4u/2u unit of the reference diode
+T {tail, 20 uA as 4 fingers of the
+8u/2u unit of the reference diode
 wide for a 115 mV Vdsat at slow} 110 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 240 0 0 {name=M4 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 240 0 0 {name=M4 l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 210 0 1 {name=l35 lab=s2}
 C {lab_pin.sym} 540 240 0 0 {name=l36 lab=bias}
 C {lab_pin.sym} 580 270 0 1 {name=l37 lab=vss}
