@@ -50,10 +50,8 @@ print ramm step_applied_mv
 save v(rx_out) v(xdut.bq_p) v(xdut.bq_n)
 * 2 ns steps at reltol 1e-3 once the point is found: on 12 us of the ber
 * record this moved V_bq at the sampling instants by at most 0.8 mV against
-* 0.5 ns at 1e-4, and ran 3.4 times faster. KLU factors the extracted
-* biquad's matrix faster than Sparse; it cannot take a .nodeset, which this
-* deck has none of
-option reltol=1e-3 klu
+* 0.5 ns at 1e-4, and ran 3.4 times faster
+option reltol=1e-3
 tran 0.5n 28.2u 0 2n
 let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
 meas tran v_bq_start find v_bq at=0

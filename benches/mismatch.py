@@ -18,6 +18,7 @@ BITS = 127
 BIT_NS = 500.0
 LATENCY_NS = 100.0
 SWEEPS_AT_ONCE = 3
+AGREE_FLOOR = 10e-6
 ROOT = os.getcwd()
 
 
@@ -60,8 +61,11 @@ def split_lines(path, what):
 
 
 def agree(seed, v_bq, other, where):
-    """Two decks of one seed must hold the same V_bq within 1 %."""
-    if abs(other - v_bq) > 0.01 * abs(v_bq):
+    """Two decks of one seed must hold the same V_bq within 1 %, or within
+    10 uV where the residual is under 1 mV: seed 13 of one run held 0.458 uV
+    and 0.451 uV, two points of one draw that 1 % of the residual calls apart,
+    while another draw moves V_bq by tenths of a millivolt."""
+    if abs(other - v_bq) > max(0.01 * abs(v_bq), AGREE_FLOOR):
         raise BenchError(f"seed {seed}: V_bq {v_bq:.6g} V at the point, {other:.6g} V {where}")
 
 

@@ -46,6 +46,22 @@ class Ranking(unittest.TestCase):
         with self.assertRaises(mismatch.BenchError):
             mismatch.reseeded(".temp 27\n", 3)
 
+    def test_points_agree_within_one_percent(self):
+        mismatch.agree(1, 2.0e-3, 2.015e-3, "in the sweep")
+        mismatch.agree(1, 2.015e-3, 2.0e-3, "in the sweep")
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.agree(1, 2.0e-3, 2.03e-3, "in the sweep")
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.agree(1, 2.0e-3, -2.0e-3, "in the sweep")
+
+    def test_points_near_zero_agree_within_the_floor(self):
+        mismatch.agree(13, 4.58e-7, 4.51e-7, "in the sweep")
+        mismatch.agree(13, 0.0, 9e-6, "in the transient")
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.agree(13, 4.58e-7, 20e-6, "in the sweep")
+        with self.assertRaises(mismatch.BenchError):
+            mismatch.agree(13, 20e-6, 4.58e-7, "in the sweep")
+
     def test_missing_figure_fails(self):
         with self.assertRaises(mismatch.BenchError):
             mismatch.figures("v_bq = 1e-3\nprobe_up = 5e-3\n", ("v_bq", "probe_up", "probe_down"))
