@@ -17,14 +17,13 @@ LEAVES   := amrx_sense amrx_gm amrx_cmfb amrx_servo amrx_slicer amrx_bias
 CELLS    := amrx_sense amrx_biquad amrx_servo amrx_slicer amrx_bias
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-OPENED   := build/bench/biquad_open.inc
 STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds
 MODEL    := build/sim/amrx_model.vvp
 
 .PHONY: all netlists layout model picture area plots sim test unit signoff crossings clean
-all: netlists $(OPENED) $(STIMULI) $(DECODER) $(LAYOUT) $(MODEL)
+all: netlists $(STIMULI) $(DECODER) $(LAYOUT) $(MODEL)
 netlists: $(NETLISTS)
 layout: $(LAYOUT)
 model: $(MODEL)
@@ -46,17 +45,7 @@ build/netlist/amrx_biquad.spice: build/xschem/amrx_gm.spice build/xschem/amrx_cm
                                  spice/amrx_biquad.spice | build/netlist
 	cat $^ > $@
 
-# the loops bench breaks each CMFB output from its control net cmN; it carries
-# the leaves as well, as no deck cell names them
-build/bench/biquad_open.inc: build/netlist/amrx_biquad.spice | build/bench
-	sed -e 's/^\.subckt amrx_biquad \(.*\)$$/.subckt amrx_biquad_open \1 a_cmfb1 b_cmfb1 a_cmfb2 b_cmfb2/' \
-	    -e 's/^\.ends amrx_biquad/.ends amrx_biquad_open/' \
-	    -e '/^Xcm1 /s/ cm1 / a_cmfb1 /' -e '/^Xcm2 /s/ cm2 / a_cmfb2 /' \
-	    -e 's/\bcm1\b/b_cmfb1/g' -e 's/\bcm2\b/b_cmfb2/g' $< > $@
-	test $$(grep -c 'a_cmfb1 \+amrx_cmfb$$' $@) -eq 1 && test $$(grep -c 'a_cmfb2 \+amrx_cmfb$$' $@) -eq 1 \
-	    || { echo "$@: CMFB outputs not found" >&2; rm -f $@; exit 1; }
-
-build/xschem build/netlist build/stim build/sim build/bench build/layout build/crossings:
+build/xschem build/netlist build/stim build/sim build/layout build/crossings:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,11 @@
 * loops.sp           sense, servo and both CMFB loops in the whole chain
 * ============================================================================
 
-.include "$ROOT/build/bench/biquad_open.inc"
+.include "header.spice"
+.include "cells.spice"
+
+* the supplied biquad, extracted or schematic, with its CMFB outputs broken
+.include "biquad_open.inc"
 
 .param ipa_ma = 25
 .param gain_code = 1
@@ -48,6 +52,7 @@ set num_threads=1
 optran 1 1 1 0 1n 0
 
 op
+echo "all_loops = $&all_loops"
 set loops = ( sense )
 if all_loops > 0
   set loops = ( sense servo cmfb1 cmfb2 )
