@@ -16,6 +16,9 @@ rpa      amm_p   0  1k
 xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
 cload    rx_out  0  50f
 
+* Newton's start at the servo's null, where the sense output sits at vcm
+.nodeset v(xdut.sense_out)={vdd/2}
+
 .control
 set num_threads=1
 * no transient fallback: a point that Newton, gmin and source stepping miss

@@ -2,16 +2,19 @@ KLU in the chain transients
 ===========================
 
 ngspice 45 offers the KLU sparse solver as an option. On the startup deck
-(bias and slicer, no chain) KLU with a 100 ns step limit put settle_us at
-6.909 us against 6.916 us with Sparse and a 20 ns limit (slow, 1 us ramp) in
-0.7 of the time, so the startup bench keeps it.
+KLU with a 100 ns step limit put settle_us at 6.909 us against 6.916 us with
+Sparse and a 20 ns limit (slow, 1 us ramp) in 0.7 of the time. In the
+clean-clone CI run of commit 814938d the same setting stopped the deck at tt
+and a 1 us ramp on a too-small step at amm_p. Sparse at 100 ns passed there
+(settle_us 0.961 us against 0.959 us) but stopped the same way at slow and a
+100 us ramp, so the startup deck is back on Sparse at 20 ns.
 
 The same option in the ber, step and carrier decks failed in a clean-clone CI
 run of commit 63ba495: ngspice reported a singular matrix in the transient's
 own operating point and stopped with no figure, where Sparse with its pivoting
 finds the point on the same netlist. KLU also stopped on the mismatch decks
 that start from a .nodeset. The chain transients are back on Sparse (commit
-3ececaf), and KLU stays in the startup bench only.
+3ececaf), and no bench uses KLU.
 
 The mismatch trip sweeps run at reltol 1e-3 after the point is found. The
 trips of seeds 1, 5, 13, 19, 21, 24, 29, 31 and 34 were unchanged against
