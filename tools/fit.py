@@ -296,6 +296,30 @@ def weakest_boost(sides):
     return (max(side[0] for side in sides), min(side[1] for side in sides), min(side[2] for side in sides))
 
 
+def boost_onset(v_bq, current, share=0.01):
+    """The smallest |V_bq| at which one boost path's current first reaches
+    share of its largest value in the sweep, interpolated; the sweep runs
+    outward from zero."""
+    if len(v_bq) != len(current):
+        raise FitError("sweep and current differ in length")
+    if len(v_bq) < 3:
+        raise FitError("too few points in the sweep")
+    reach = [abs(v) for v in v_bq]
+    if any(later <= earlier for earlier, later in zip(reach, reach[1:])):
+        raise FitError("the sweep does not run outward from zero")
+    if any(math.isnan(i) or math.isinf(i) for i in current):
+        raise FitError("the current holds nan or inf")
+    ceiling = max(current)
+    if ceiling <= 0:
+        raise FitError("no boost current in the sweep")
+    level = share * ceiling
+    index = next(index for index, value in enumerate(current) if value >= level)
+    if index == 0:
+        return reach[0]
+    below, above = current[index - 1], current[index]
+    return reach[index - 1] + (level - below) / (above - below) * (reach[index] - reach[index - 1])
+
+
 def trip_points(up_sweep, up_out, down_sweep, down_out, threshold):
     """Input at which the output rises on the upward sweep and falls on the
     downward sweep."""
