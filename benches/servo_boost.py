@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 from deck import BenchError, run_in  # noqa: E402
+from mismatch import nodeset  # noqa: E402
 import fit  # noqa: E402
 
 DECK = "benches/servo_boost.sp"
@@ -72,8 +73,14 @@ def main():
     with open(os.path.join(ROOT, DECK)) as handle:
         deck = handle.read()
 
-    run_in(directory, {"header.spice": header, "cells.spice": cells + "\n",
-                       "servo_boost.inc": probed_servo(cells), "run.sp": deck})
+    files = {"header.spice": header, "cells.spice": cells + "\n", "servo_boost.inc": probed_servo(cells),
+             "run.sp": deck}
+
+    # the point first, then the sweeps from it
+    point = os.path.join(directory, "op")
+    run_in(point, dict(files, **{"mode.inc": ".param sweep = 0\n", "nodeset.inc": ""}))
+    start = nodeset(os.path.join(point, "op_nodes.txt"))
+    run_in(directory, dict(files, **{"mode.inc": ".param sweep = 1\n", "nodeset.inc": start}))
 
     paths = {}
     for side, name in (("pos", "boost_up.txt"), ("neg", "boost_down.txt")):

@@ -7,6 +7,11 @@
 .include "cells.spice"
 .include "servo_boost.inc"
 
+* sweep: 0 writes the point, 1 sweeps from it; nodeset.inc holds that point
+.include "mode.inc"
+.include "nodeset.inc"
+.csparam sweep = {sweep}
+
 * vtap: the tap's level at 25 mA and tt; rtap: Rf2 to the sense output
 .param vtap = 0.4
 .param rtap = 4.75k
@@ -50,10 +55,17 @@ set wr_vecnames
 * fails the run
 optran 1 1 1 0 1n 0
 
-save i(vpush1) i(vpull1) i(vpush2) i(vpull2)
-dc vbq 0 0.6 1m
-wrdata boost_up.txt i(vpush1) i(vpull1) i(vpush2) i(vpull2)
-dc vbq 0 -0.6 -1m
-wrdata boost_down.txt i(vpush1) i(vpull1) i(vpush2) i(vpull2)
+* The sweep starts from the op command's point. Its own first point failed
+* at some slow mismatch seeds, where op found the point by gmin stepping.
+if sweep = 0
+  op
+  wrdata op_nodes.txt all
+else
+  save i(vpush1) i(vpull1) i(vpush2) i(vpull2)
+  dc vbq 0 0.6 1m
+  wrdata boost_up.txt i(vpush1) i(vpull1) i(vpush2) i(vpull2)
+  dc vbq 0 -0.6 -1m
+  wrdata boost_down.txt i(vpush1) i(vpull1) i(vpush2) i(vpull2)
+end
 .endc
 .end
