@@ -67,7 +67,8 @@ fix column of a later row gives none, the finding is open.
        corner moves to about 1.2 MHz.
      - serious
      - Hard dead zone by current subtraction above about 150 mV.
-     - row gain; own row f_lower (70 to 140 kHz, every corner)
+     - row gain; own rows f_lower (70 to 140 kHz, every corner) and
+       boost_onset_mv (at least 104 mV, every corner, 20 seeds)
    * - R6
      - settle_us from the ramp start never meets 10 us after a 100 us ramp,
        and a dead bias read against its own final value passes.
