@@ -16,9 +16,6 @@ rpa      amm_p   0  1k
 xdut     vdd 0 amm_p amm_n rx_out gain_trim1 gain_trim0 0 vdd amrx
 cload    rx_out  0  50f
 
-* Newton's start at the servo's null, where the sense output sits at vcm
-.nodeset v(xdut.sense_out)={vdd/2}
-
 * gain code on the trim pins, 1 = vdd
 vtrim1   gain_trim1 0  {vdd*floor(gain_code/2)}
 vtrim0   gain_trim0 0  {vdd*(gain_code - 2*floor(gain_code/2))}
