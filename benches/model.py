@@ -16,7 +16,6 @@ import fit  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "sim", "amrx_model.vvp")
 RUNS_AT_ONCE = 4  # decks and model runs at once; the fault run has the machine nearly to itself
-NOISE_HZ = 1e6
 GAIN_HZ = 1e6
 SINE_MV = 0.2
 SEED = 1
@@ -26,6 +25,9 @@ STEP_MA = 10
 SWEEP_STEPS_MV = (0.1, 0.2, 0.3, 0.4, 0.5)
 SWEEP_BITS = 2000
 SWEEP_CORNER = "tt"
+SLICER_SEEDS = 40
+QUIET_US = 200
+QUIET_SEED = 7
 
 # ngspice lines that void a run: its own errors, an aborted analysis and the
 # transient fallback of an operating point that was not found
@@ -80,15 +82,18 @@ class Decks:
         self.files = {"header.spice": header, "cells.spice": cells + "\n", "servo_open.inc": servo_open(cells),
                       "nodeset.inc": ""}
 
-    def run(self, name, point=None, tolerated=None):
+    def run(self, name, point=None, tolerated=None, folder_name=None, header=None):
         """Runs benches/model_NAME.sp in its own folder; point holds .param
-        lines for point.inc. Returns the folder and ngspice's output."""
-        folder = os.path.join(self.directory, name)
+        lines for point.inc, and header stands in for the corner's header.
+        Returns the folder and ngspice's output."""
+        folder = os.path.join(self.directory, folder_name or name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(ROOT, "benches", f"model_{name}.sp")) as handle:
             deck = handle.read().replace("$ROOT", ROOT)
         params = "".join(f".param {key} = {value:.9g}\n" for key, value in (point or {}).items())
         files = dict(self.files, **{"point.inc": params, "run.sp": deck})
+        if header is not None:
+            files["header.spice"] = header
         for file_name, content in files.items():
             with open(os.path.join(folder, file_name), "w") as handle:
                 handle.write(content)
@@ -111,6 +116,32 @@ class Decks:
             raise BenchError(f"{folder}: {error}")
 
 
+def mismatch_header(header, seed):
+    """The corner's header with every model section that the kit also gives
+    with mismatch swapped for that one, and the seed set."""
+    swapped = []
+
+    def swap(match):
+        path, section = match.group(2), match.group(3)
+        try:
+            with open(path) as handle:
+                library = handle.read()
+        except OSError as error:
+            raise BenchError(f"header names a library that cannot be read: {error}")
+        if not re.search(rf"(?im)^\.lib\s+{re.escape(section)}_mismatch\s*$", library):
+            return match.group(0)
+        swapped.append(section)
+        return f"{match.group(1)}{section}_mismatch"
+
+    text = re.sub(r"(?m)^(\.lib[ \t]+(\S+)[ \t]+)(\S+?)[ \t]*$", swap, header)
+    if not any(section.startswith("mos_") for section in swapped):
+        raise BenchError("the header holds no MOS section with a mismatch twin")
+    text, count = re.subn(r"(?m)^(\.option\b.*?\bseed=)\d+", lambda m: f"{m.group(1)}{seed}", text)
+    if count != 1:
+        raise BenchError(f"header has {count} seed lines, expected one")
+    return text
+
+
 def in_parallel(*jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         futures = [pool.submit(job) for job in jobs]
@@ -126,8 +157,10 @@ def fit_blocks(decks, temp_c, vdd):
     the deck that also gives the block decks their starting point."""
     params = {"temp_c": temp_c}
 
-    # the chain's .ac and its point; ammeter
-    (chain, _), (ammeter, ammeter_out) = in_parallel(lambda: decks.run("chain_ac"), lambda: decks.run("ammeter"))
+    # the chain's .ac and its point; ammeter; the chain's noise at the slicer
+    # input
+    (chain, _), (ammeter, ammeter_out), (noise, noise_out) = in_parallel(
+        lambda: decks.run("chain_ac"), lambda: decks.run("ammeter"), lambda: decks.run("chain_noise"))
     nodes = decks.record(chain, "op_nodes.txt", least_rows=1)
     decks.files["nodeset.inc"] = chain_nodeset(nodes)
     vint_chain = fit.column(nodes, "xdut.xservo.a2", chain)[0] - fit.column(nodes, "xdut.xservo.a1", chain)[0]
@@ -136,9 +169,18 @@ def fit_blocks(decks, temp_c, vdd):
     resistances = fit.figures(ammeter_out, ("r_run_ohm", "r_27_ohm", "r_85_ohm"))
     params["amm_r27_ohm"], params["amm_tc1_per_k"] = fit.ammeter(
         temp_c, resistances["r_run_ohm"], resistances["r_27_ohm"], resistances["r_85_ohm"])
+    spectrum = decks.record(noise, "chain_noise.txt", least_rows=2 * fit.NOISE_SECTIONS)
+    chain_noise = {"freqs": fit.scale(spectrum), "density": fit.column(spectrum, "onoise_spectrum", noise),
+                   "total_mv": fit.figures(noise_out, ("noise_out_mv",))["noise_out_mv"]}
 
-    # sense amplifier's output against the tap current; slicer alone
-    (sense_dc, _), (slicer, _) = in_parallel(lambda: decks.run("sense_dc"), lambda: decks.run("slicer"))
+    # sense amplifier's output against the tap current; slicer alone, and its
+    # trip points over the mismatch seeds
+    seeds = list(range(1, SLICER_SEEDS + 1))
+    (sense_dc, _), (slicer, _), *seeded = in_parallel(
+        lambda: decks.run("sense_dc"), lambda: decks.run("slicer"),
+        *[lambda seed=seed: decks.run("slicer_dc", folder_name=f"slicer_seed_{seed}",
+                                      header=mismatch_header(decks.files["header.spice"], seed))
+          for seed in seeds])
     sweep = decks.record(sense_dc, "sense_dc.txt")
     itap = fit.column(sweep, "i-sweep", sense_dc)
     out = fit.column(sweep, "v(sense_out)", sense_dc)
@@ -159,6 +201,17 @@ def fit_blocks(decks, temp_c, vdd):
         fit.scale(edges), fit.column(edges, "v(vd)", slicer), fit.column(edges, "v(rx_out)", slicer),
         params["slicer_up_v"], params["slicer_down_v"], threshold)
 
+    # the model slices with the worst seed's trip points; the delay is the
+    # nominal slicer's
+    trips = {}
+    for seed, (folder, _) in zip(seeds, seeded):
+        up = decks.record(folder, "slicer_up.txt")
+        down = decks.record(folder, "slicer_down.txt")
+        trips[seed] = fit.trip_points(fit.scale(up), fit.column(up, "v(rx_out)", folder), fit.scale(down),
+                                      fit.column(down, "v(rx_out)", folder), threshold)
+    worst = fit.worst_trips(trips)
+    params["slicer_up_v"], params["slicer_down_v"] = trips[worst]
+
     # sense amplifier at its point; servo's integrator voltage against tap current
     (sense_ac, sense_out), (servo_dc, _) = in_parallel(
         lambda: decks.run("sense_ac", {"itap": itap_point}),
@@ -169,9 +222,6 @@ def fit_blocks(decks, temp_c, vdd):
     params["sense_vos_v"] = point["inn_v"] - point["drop_v"]
     params["sense_vout0_v"] = (point["out_v"] - params["sense_gain"] * (point["drop_v"] + params["sense_vos_v"])
                                - params["sense_tap_ohm"] * itap_point)
-    noise = decks.record(sense_ac, "sense_noise.txt")
-    params["sense_en_v_rthz"] = fit.input_density(
-        fit.scale(noise), fit.column(noise, "onoise_spectrum", sense_ac), freqs, response, NOISE_HZ)
 
     servo_tap = fit.joined(decks.record(servo_dc, "servo_tap_down.txt"), decks.record(servo_dc, "servo_tap_up.txt"))
     held = fit.scale(servo_tap)
@@ -190,9 +240,6 @@ def fit_blocks(decks, temp_c, vdd):
     params["bq_vos_v"] = levels["v_bq"]
     freqs, response = fit.complex_response(decks.record(biquad, "biquad_ac.txt"))
     params["bq_gain"], params["bq_f0_hz"], params["bq_q"] = fit.second_order(freqs, response)
-    noise = decks.record(biquad, "biquad_noise.txt")
-    params["bq_en_v_rthz"] = fit.input_density(
-        fit.scale(noise), fit.column(noise, "onoise_spectrum", biquad), freqs, response, NOISE_HZ)
     transfer = fit.joined(decks.record(biquad, "biquad_dc_down.txt"), decks.record(biquad, "biquad_dc_up.txt"))
     params["bq_clip_v"] = fit.clip_level(fit.column(transfer, "v_bq", biquad))
 
@@ -211,7 +258,16 @@ def fit_blocks(decks, temp_c, vdd):
     params["servo_itap_max_a"] = max(limits.values())
     if not params["servo_itap_min_a"] < itap_point < params["servo_itap_max_a"]:
         raise BenchError(f"the point's tap current {itap_point:.4g} A lies outside the servo's limits")
-    return params, chain_db
+
+    # The chain's noise at the slicer input, with the servo's and biquad's
+    # own sources, goes to the slicer alone. The generator's lowpass and pole
+    # sit at the biquad's f0 and the sense amplifier's pole, and its sections
+    # fill in the rest.
+    tail = (params["bq_f0_hz"], params["bq_q"], params["sense_pole_hz"])
+    deviations, chain_noise["fit_worst"] = fit.shaped_noise(chain_noise["freqs"], chain_noise["density"], *tail)
+    params.update(fit.noise_parameters(deviations, *tail))
+    chain_noise["slicer_seed"] = worst
+    return params, chain_db, chain_noise
 
 
 def integrating_capacitance(record, folder):
@@ -253,6 +309,17 @@ def model_errors(params_file, bits, step_mv, noise):
     return int(found["bit_errors"])
 
 
+def quiet_record(params_file, directory, noise):
+    """Slicer input of a quiet run, one sample a nanosecond."""
+    path = os.path.join(directory, f"quiet_noise_{noise}.txt")
+    output = run_model(params_file, f"+quiet_us={QUIET_US}", "+sample_ns=1", f"+record={path}", f"+noise={noise}",
+                       f"+seed={QUIET_SEED}")
+    found = fit.figures(output, ("samples",))
+    if found["samples"] != QUIET_US * 1000:
+        raise BenchError(f"the quiet run wrote {found['samples']:.0f} samples")
+    return path
+
+
 def main():
     directory = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -264,7 +331,7 @@ def main():
         cells = handle.read()
     decks = Decks(directory, header, cells)
 
-    params, chain_db = fit_blocks(decks, temp_c, vdd)
+    params, chain_db, chain_noise = fit_blocks(decks, temp_c, vdd)
     params_file = os.path.join(directory, "amrx_model.params")
     with open(params_file, "w") as handle:
         handle.write(fit.parameter_text(params, f"amrx model parameters, corner {corner}, from the block decks"))
@@ -281,6 +348,8 @@ def main():
         "step": lambda: fit.figures(run_model(
             params_file, f"+bits={STEP_BITS}", "+step_mv=0.5", "+noise=0", f"+step_ma={STEP_MA}",
             "+step_a=0", f"+step_b={STEP_BITS // 2}"), ("first_bit_us",))["first_bit_us"],
+        "quiet_1": lambda: quiet_record(params_file, directory, 1),
+        "quiet_0": lambda: quiet_record(params_file, directory, 0),
     }
     if corner == SWEEP_CORNER:
         for step_mv in SWEEP_STEPS_MV:
@@ -293,6 +362,14 @@ def main():
             for step_mv in SWEEP_STEPS_MV:
                 handle.write(f"{step_mv},{SWEEP_BITS},{results[f'sweep_{step_mv}']}\n")
 
+    model_noise_mv = fit.record_rms(results["quiet_1"], results["quiet_0"]) * 1e3
+    print(f"slicer_worst_seed = {chain_noise['slicer_seed']}")
+    print(f"slicer_trip_up_mv = {params['slicer_up_v'] * 1e3:.3f}")
+    print(f"slicer_trip_down_mv = {params['slicer_down_v'] * 1e3:.3f}")
+    print(f"noise_fit_worst = {chain_noise['fit_worst']:.3f}")
+    print(f"noise_out_mv = {chain_noise['total_mv']:.4f}")
+    print(f"model_noise_mv = {model_noise_mv:.4f}")
+    print(f"model_noise_ratio = {model_noise_mv / chain_noise['total_mv']:.4f}")
     print(f"gain_model_db = {results['gain']:.3f}")
     print(f"gain_chain_db = {chain_db:.3f}")
     print(f"gain_error_db = {abs(results['gain'] - chain_db):.3f}")

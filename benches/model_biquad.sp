@@ -1,4 +1,4 @@
-* amrx model biquad: gain, f0, Q, offset, clip and noise with its loads
+* amrx model biquad: gain, f0, Q, offset and clip with its loads
 * ============================================================================
 * model_biquad.sp    biquad driven at sense_out, servo and slicer as loads
 * ============================================================================
@@ -15,7 +15,7 @@
 * vint and vtap: the servo's integrator and tap at the chain's point
 .include "point.inc"
 
-* KLU breaks .noise
+* Sparse, the solver with which these points were found
 .options sparse
 
 vdd      vdd      0  {vdd}
@@ -48,10 +48,6 @@ print op1.vcm_v v_bq
 ac dec 40 10k 200meg
 let h = (v(bq_p) - v(bq_n)) / v(sense_out)
 wrdata biquad_ac.txt real(h) imag(h)
-
-noise v(bq_p, bq_n) vin dec 20 100k 10meg
-setplot previous
-wrdata biquad_noise.txt onoise_spectrum
 
 * DC transfer out to both clip levels, each sweep from vcm: a sweep that
 * started at vcm - 0.4 V met no operating point at slow

@@ -1,4 +1,4 @@
-* amrx model sense ac: gain, pole, offset and noise at the chain's point
+* amrx model sense ac: gain, pole and offset at the chain's point
 * ============================================================================
 * model_sense_ac.sp  sense amplifier with its tap current at the point
 * ============================================================================
@@ -11,7 +11,7 @@
 
 .param ipa_ma = 25
 
-* KLU breaks .noise
+* Sparse, the solver with which these points were found
 .options sparse
 
 vdd      vdd      0  {vdd}
@@ -41,9 +41,5 @@ print drop_v out_v vcm_v inn_v tap_v
 ac dec 40 10k 500meg
 let h = v(sense_out) / (v(amm_p) - v(amm_n))
 wrdata sense_ac.txt real(h) imag(h)
-
-noise v(sense_out) ipa dec 20 100k 10meg
-setplot previous
-wrdata sense_noise.txt onoise_spectrum
 .endc
 .end

@@ -17,30 +17,27 @@ module amrx_model;
     amrx_model_servo   servo   ();
     amrx_model_slicer  slicer  ();
 
+    amrx_model_noise   noise   ();
+
     // chain nodes
-    localparam int DROP         = 0;
-    localparam int SENSE_OUT    = 1;
-    localparam int V_BQ         = 2;
-    localparam int TAP_CURRENT  = 3;
-    localparam int SENSE_NOISE  = 4;
-    localparam int BIQUAD_NOISE = 5;
+    localparam int DROP        = 0;
+    localparam int SENSE_OUT   = 1;
+    localparam int V_BQ        = 2;
+    localparam int TAP_CURRENT = 3;
+    localparam int NOISE       = 4;
+    localparam int SLICER_IN   = 5;
 
     real node [6];
     wire rx = slicer.rx;
 
+    // V_bq as the slicer sees it, with the chain's noise
     function real v_bq();
-        return node[V_BQ];
+        return node[SLICER_IN];
     endfunction
 
-    // noise per sample, white up to half the sample rate
-    localparam int SENSE_SIGMA  = 0;
-    localparam int BIQUAD_SIGMA = 1;
+    bit noise_on;
 
-    real    sigma [2];
-    bit     noise_on;
-    integer seed;
-
-    task configure(input string path, input real step_s, input bit noise, input integer noise_seed);
+    task configure(input string path, input real step_s, input bit noise_wanted, input integer noise_seed);
         params.load(path);
 
         ammeter.setup(params.get("amm_r27_ohm"), params.get("amm_tc1_per_k"), params.get("temp_c"));
@@ -54,15 +51,15 @@ module amrx_model;
                     params.get("servo_boost_imax_a"), params.get("servo_itap_min_a"),
                     params.get("servo_itap_max_a"), step_s);
         slicer.setup(params.get("slicer_up_v"), params.get("slicer_down_v"), params.get("slicer_delay_s"), step_s);
+        noise.setup(step_s, params.get("noise_step_s"), params.get("noise_section_q"),
+                    params.get("noise_lowpass_hz"), params.get("noise_lowpass_q"), params.get("noise_pole_hz"),
+                    noise_seed);
+        for (int i = 0; i < noise.SECTIONS; i++)
+            noise.set_section(i, params.get($sformatf("noise_hz_%0d", i + 1)),
+                              params.get($sformatf("noise_v_%0d", i + 1)));
 
-        if (params.get("sense_en_v_rthz") < 0.0 || params.get("bq_en_v_rthz") < 0.0)
-            $fatal(1, "amrx_model: negative noise density");
-        noise_on            = noise;
-        seed                = noise_seed;
-        sigma[SENSE_SIGMA]  = params.get("sense_en_v_rthz") * $sqrt(0.5 / step_s);
-        sigma[BIQUAD_SIGMA] = params.get("bq_en_v_rthz") * $sqrt(0.5 / step_s);
-        node[SENSE_NOISE]   = 0.0;
-        node[BIQUAD_NOISE]  = 0.0;
+        noise_on    = noise_wanted;
+        node[NOISE] = 0.0;
     endtask
 
     // DC point with the servo settled: V_bq at the servo's null fixes sense_out
@@ -75,23 +72,24 @@ module amrx_model;
         servo.start(sense.tap_for(node[DROP], biquad.input_for(wanted)), node[TAP_CURRENT]);
         sense.start(node[DROP], node[TAP_CURRENT], node[SENSE_OUT]);
         biquad.start(node[SENSE_OUT], node[V_BQ]);
+        node[SLICER_IN] = node[V_BQ];
         slicer.start(node[V_BQ]);
         if (node[V_BQ] - wanted > 1e-6 || wanted - node[V_BQ] > 1e-6)
             $fdisplay(32'h8000_0002, "amrx_model: no settled DC point, V_bq starts at %0.4f V, tap current %0.3g A",
                       node[V_BQ], node[TAP_CURRENT]);
     endtask
 
-    // one step in signal order; the servo closes its loop one step late
+    // One step in signal order; the servo closes its loop one step late. The
+    // noise is the whole chain's at V_bq, servo loop included, so it reaches
+    // the slicer alone and the servo integrates the quiet V_bq.
     task advance(input real ammeter_current);
-        if (noise_on) begin
-            node[SENSE_NOISE]  = sigma[SENSE_SIGMA] * $dist_normal(seed, 0, 1000000) * 1e-6;
-            node[BIQUAD_NOISE] = sigma[BIQUAD_SIGMA] * $dist_normal(seed, 0, 1000000) * 1e-6;
-        end
+        if (noise_on) noise.step(node[NOISE]);
         // ammeter.drop() written out, one call less a step
         node[DROP] = ammeter.resistance * ammeter_current;
-        sense.step(node[DROP] + node[SENSE_NOISE], node[TAP_CURRENT], node[SENSE_OUT]);
-        biquad.step(node[SENSE_OUT], node[BIQUAD_NOISE], node[V_BQ]);
-        slicer.step(node[V_BQ]);
+        sense.step(node[DROP], node[TAP_CURRENT], node[SENSE_OUT]);
+        biquad.step(node[SENSE_OUT], node[V_BQ]);
+        node[SLICER_IN] = node[V_BQ] + node[NOISE];
+        slicer.step(node[SLICER_IN]);
         servo.step(node[V_BQ], node[TAP_CURRENT]);
     endtask
 

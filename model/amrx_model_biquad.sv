@@ -147,8 +147,8 @@ module amrx_model_biquad;
 
     // Both integrators stop at the clip level, so the output leaves the clip
     // as soon as the input allows.
-    task step(input real sense_out, input real noise, output real v_bq);
-        x[INPUT]  = sense_out - c[VCM] + noise;
+    task step(input real sense_out, output real v_bq);
+        x[INPUT]  = sense_out - c[VCM];
         x[Y_NEXT] = c[PHI_YY] * x[Y] + c[PHI_YW] * x[W] + c[LAST_Y] * x[INPUT_LAST] + c[NOW_Y] * x[INPUT];
         x[W]      = c[PHI_WY] * x[Y] + c[PHI_WW] * x[W] + c[LAST_W] * x[INPUT_LAST] + c[NOW_W] * x[INPUT];
         x[Y]      = x[Y_NEXT];

@@ -6,23 +6,37 @@
 
 module amrx_model_params;
 
-    localparam int COUNT = 30;
+    localparam int SECTIONS = 14;
+    localparam int FIXED    = 33;
+    localparam int COUNT    = FIXED + 2 * SECTIONS;
 
-    // vcm_v is the one optional name, see load()
-    string names [COUNT] = '{
+    // vcm_v is the one optional name, see load(); noise_hz_N and noise_v_N
+    // for N = 1 to SECTIONS follow the fixed names
+    string names [COUNT];
+    string fixed [FIXED] = '{
         "temp_c",           "amm_r27_ohm",       "amm_tc1_per_k",
         "sense_gain",       "sense_pole_hz",     "sense_vout0_v",     "sense_vos_v",
-        "sense_vout_min_v", "sense_vout_max_v",  "sense_tap_ohm",     "sense_en_v_rthz",
+        "sense_vout_min_v", "sense_vout_max_v",  "sense_tap_ohm",
         "bq_gain",          "bq_f0_hz",          "bq_q",              "bq_vos_v",
-        "bq_clip_v",        "bq_en_v_rthz",
+        "bq_clip_v",
         "servo_gm_s",       "servo_c_f",         "servo_gout_s",      "servo_vos_v",
         "servo_boost_v",    "servo_boost_gm_s",  "servo_boost_imax_a",
         "servo_itap_min_a", "servo_itap_max_a",
         "slicer_up_v",      "slicer_down_v",     "slicer_delay_s",
-        "vcm_v"
+        "noise_step_s",     "noise_section_q",   "noise_lowpass_hz",  "noise_lowpass_q",
+        "noise_pole_hz",    "vcm_v"
     };
     real values [COUNT];
     bit  given  [COUNT];
+
+    // filled by load(), which runs from the runner's initial block
+    task name_all();
+        for (int i = 0; i < FIXED; i++) names[i] = fixed[i];
+        for (int i = 0; i < SECTIONS; i++) begin
+            names[FIXED + 2 * i]     = $sformatf("noise_hz_%0d", i + 1);
+            names[FIXED + 2 * i + 1] = $sformatf("noise_v_%0d", i + 1);
+        end
+    endtask
 
     function int index_of(input string name);
         for (int i = 0; i < COUNT; i++)
@@ -65,6 +79,7 @@ module amrx_model_params;
         real value;
         bit good;
 
+        name_all();
         for (i = 0; i < COUNT; i++) given[i] = 1'b0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "amrx_model: cannot read %s", path);

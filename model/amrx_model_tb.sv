@@ -21,6 +21,8 @@ module amrx_model_tb;
     localparam real RIPPLE_HZ     = 80e6;
     localparam real PA_OHM        = 1000.0;
     localparam int  RECORD_LINES  = 20000;
+    localparam int  SAMPLE_LINES  = 1 << 21;
+    localparam real QUIET_LEAD_US = 100.0;
     localparam real TWO_PI        = 6.28318530717959;
 
     amrx_model model ();
@@ -87,6 +89,9 @@ module amrx_model_tb;
     real    sine_mv;
     bit     sine_mode;
     bit     has_step;
+    real    quiet_us;
+    real    sample_ns;
+    bit     quiet_mode;
 
     task read_options();
         bit has_hz;
@@ -104,6 +109,21 @@ module amrx_model_tb;
         if (sine_mode && !(sine_hz > 0.0 && sine_mv > 0.0))
             $fatal(1, "amrx_model: sine of %g Hz, %g mV", sine_hz, sine_mv);
 
+        // A quiet run holds the PA at its DC level and writes the slicer's
+        // input every sample_ns after a lead in which the servo settles.
+        // Sections below about 10 kHz are still building up then, and carry
+        // a negligible share of the power.
+        quiet_mode = $value$plusargs("quiet_us=%f", quiet_us);
+        if (quiet_mode) begin
+            if (sine_mode) $fatal(1, "amrx_model: a quiet run takes no sine");
+            if (!(quiet_us > 0.0)) $fatal(1, "amrx_model: +quiet_us=%g", quiet_us);
+            if (!$value$plusargs("sample_ns=%f", sample_ns) || !(sample_ns >= STEP_NS))
+                $fatal(1, "amrx_model: a quiet run needs +sample_ns= of at least one step");
+            if (record_name == "") $fatal(1, "amrx_model: a quiet run needs +record=");
+            if (quiet_us * 1000.0 / sample_ns > SAMPLE_LINES)
+                $fatal(1, "amrx_model: more than %0d samples", SAMPLE_LINES);
+        end
+
         has_step = $value$plusargs("step_ma=%f", step_ma);
         if (!$value$plusargs("step_a=%d", step_a)) step_a = -1;
         if (!$value$plusargs("step_b=%d", step_b)) step_b = -1;
@@ -111,8 +131,8 @@ module amrx_model_tb;
         if (!has_step && (step_a >= 0 || step_b >= 0)) $fatal(1, "amrx_model: +step_a= needs +step_ma=");
         if (step_b >= 0 && step_b <= step_a) $fatal(1, "amrx_model: step_b must follow step_a");
 
-        if (sine_mode) begin
-            if (has_step) $fatal(1, "amrx_model: a sine run takes no step");
+        if (sine_mode || quiet_mode) begin
+            if (has_step) $fatal(1, "amrx_model: a sine or quiet run takes no step");
             if (!$value$plusargs("bits=%d", bits)) bits = 0;
             if (!$value$plusargs("step_mv=%f", step_mv)) step_mv = 0.0;
         end else begin
@@ -154,7 +174,7 @@ module amrx_model_tb;
         if (periods != $floor(periods + 0.5))
             $fatal(1, "amrx_model: ripple table does not fit the step");
         for (int i = 0; i < RIPPLE_STEPS; i++)
-            ripple[i] = sine_mode ? 0.0 : RIPPLE_A * $sin(TWO_PI * RIPPLE_HZ * i * STEP_NS * 1e-9);
+            ripple[i] = sine_mode || quiet_mode ? 0.0 : RIPPLE_A * $sin(TWO_PI * RIPPLE_HZ * i * STEP_NS * 1e-9);
 
         // shared with the PA's own output resistance, as in the benches
         pa[SHARE] = PA_OHM / (PA_OHM + model.ammeter.resistance);
@@ -287,6 +307,8 @@ module amrx_model_tb;
     integer steps;
     integer measure_from;
     real    worst_us;
+    integer sample_steps;
+    integer samples;
 
     initial begin
         read_options();
@@ -298,6 +320,10 @@ module amrx_model_tb;
                                             / sine_hz * 1e9);
             for (int i = 0; i < 3; i++)
                 for (int j = 0; j < 4; j++) sums[i][j] = 0.0;
+        end else if (quiet_mode) begin
+            measure_from = to_steps(QUIET_LEAD_US * 1000.0);
+            sample_steps = to_steps(sample_ns);
+            steps = measure_from + to_steps(quiet_us * 1000.0);
         end else begin
             steps = to_steps(LEAD_NS + bits * BIT_NS);
         end
@@ -313,9 +339,10 @@ module amrx_model_tb;
         model.start((pa[LEVEL] + pa[PATTERN] + ripple[0]) * pa[SHARE]);
 
         slot = -2 * PREAMBLE_BITS;
-        slot_step = sine_mode ? -2 : to_steps(LEAD_NS + slot * HALF_BIT_NS);
+        slot_step = sine_mode || quiet_mode ? -2 : to_steps(LEAD_NS + slot * HALF_BIT_NS);
         sample = 0;
-        sample_step = sine_mode ? -3 : to_steps(LEAD_NS + HALF_BIT_NS / 2.0 + LATENCY_NS);
+        sample_step = sine_mode || quiet_mode ? -3 : to_steps(LEAD_NS + HALF_BIT_NS / 2.0 + LATENCY_NS);
+        samples = 0;
         step_a_step = has_step ? to_steps(LEAD_NS + step_a * BIT_NS) : -2;
         step_b_step = has_step && step_b >= 0 ? to_steps(LEAD_NS + step_b * BIT_NS) : -2;
         windows = 0;
@@ -342,7 +369,12 @@ module amrx_model_tb;
 
             if (sine_mode && step > measure_from)
                 accumulate(step * STEP_NS, model.v_bq());
-            if (record_file != 0 && step % decimation == 0 && step <= steps)
+            if (quiet_mode) begin
+                if (step > measure_from && step <= steps && (step - measure_from) % sample_steps == 0) begin
+                    $fwrite(record_file, "%.9e\n", model.v_bq());
+                    samples++;
+                end
+            end else if (record_file != 0 && step % decimation == 0 && step <= steps)
                 $fwrite(record_file, "%.4e %.6e %0d\n", step * STEP_NS * 1e-9, model.v_bq(), model.rx);
         end
         #(STEP_NS);
@@ -350,6 +382,9 @@ module amrx_model_tb;
 
         if (sine_mode) begin
             $display("gain_db = %0.4f", gain_db());
+        end else if (quiet_mode) begin
+            $display("samples = %0d", samples);
+            $display("sample_ns = %0.3f", sample_steps * STEP_NS);
         end else begin
             if (sample != 2 * bits) $fatal(1, "amrx_model: %0d of %0d samples taken", sample, 2 * bits);
             if (windows > 0)

@@ -2,6 +2,8 @@
 # common.py           shared paths and record writers for the tests
 # ============================================================================
 
+import cmath
+import math
 import os
 import re
 import subprocess
@@ -52,3 +54,18 @@ def write_record(path, level, end_s, step_s=5e-9, vdd=1.2):
 
 def run(command):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def chain_like_density(f):
+    """V/rtHz at the slicer input: 8 nV/rtHz with flicker through 46 dB, a
+    100 kHz highpass, a 6.2 MHz biquad of Q 0.71 and a 19 MHz pole, plus the
+    servo's own noise below the highpass and the biquad's near f0."""
+    s = 2j * math.pi * f
+    w0 = 2 * math.pi * 6.2e6
+    highpass = s / (s + 2 * math.pi * 100e3)
+    biquad = w0 ** 2 / (s * s + s * w0 / 0.71 + w0 ** 2)
+    pole = 1 / (1 + s / (2 * math.pi * 19e6))
+    sense = 8e-9 * math.sqrt(1 + 300e3 / f) * 92 * abs(highpass * biquad * pole)
+    servo = 60e-9 * math.sqrt(1 + 50e3 / f) * abs(1 - highpass)
+    own = 130e-9 * abs(biquad * pole) * abs(cmath.sqrt(1 + (f / 6.2e6) ** 2))
+    return math.sqrt(sense ** 2 + servo ** 2 + own ** 2)

@@ -6,7 +6,7 @@ import math
 import os
 import unittest
 
-from common import CASES, load_module
+from common import CASES, chain_like_density, load_module
 
 fit = load_module("fit", "tools/fit.py")
 model = load_module("model_bench", "benches/model.py")
@@ -224,6 +224,115 @@ class Levels(unittest.TestCase):
             out = [1.2 if up_time + rise_delay <= t < down_time + fall_delay else 0.0 for t in times]
             delay = fit.slicer_delay(times, [v_in(t) for t in times], out, 0.001, -0.001, 0.6)
             self.assertAlmostEqual(delay, 20e-9, delta=0.2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Slicer seeds
+# ----------------------------------------------------------------------------
+
+class SlicerSeeds(unittest.TestCase):
+
+    def test_worst_seed_either_order(self):
+        # seed 4 trips farther down than seed 9 trips up
+        self.assertEqual(fit.worst_trips({4: (1.0e-3, -3.2e-3), 9: (2.9e-3, -0.4e-3)}), 4)
+        self.assertEqual(fit.worst_trips({4: (2.9e-3, -0.4e-3), 9: (1.0e-3, -3.2e-3)}), 9)
+
+    def test_offset_counts_against_the_wider_band(self):
+        # a narrow band shifted up beats a wide centred one
+        self.assertEqual(fit.worst_trips({1: (2.0e-3, -2.0e-3), 2: (2.6e-3, 1.0e-3)}), 2)
+        self.assertEqual(fit.worst_trips({1: (2.6e-3, 1.0e-3), 2: (2.0e-3, -2.0e-3)}), 1)
+
+    def test_tie_takes_the_lower_seed(self):
+        self.assertEqual(fit.worst_trips({7: (2.0e-3, -1.0e-3), 3: (1.0e-3, -2.0e-3)}), 3)
+
+    def test_no_seed_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.worst_trips({})
+
+    def test_mismatch_header(self):
+        library = os.path.join(CASES, "models_mismatch.lib")
+        header = (f"* tt\n.lib {library} mos_tt\n.lib {library} dio_tt\n"
+                  ".option seed=1 method=gear reltol=1e-4\n.temp 27\n")
+        text = model.mismatch_header(header, 23)
+        self.assertIn(f".lib {library} mos_tt_mismatch\n", text)
+        self.assertIn(f".lib {library} dio_tt\n", text)
+        self.assertIn(".option seed=23 method=gear", text)
+        with self.assertRaises(model.BenchError):
+            model.mismatch_header(header.replace("seed=1 ", ""), 23)
+        with self.assertRaises(model.BenchError):
+            model.mismatch_header(header.replace(" mos_tt\n", " mos_ss\n"), 23)
+
+
+# ----------------------------------------------------------------------------
+# Shaped noise
+# ----------------------------------------------------------------------------
+
+NOISE_FREQS = decades(1e3, 50e6, 20)[:-1]
+
+
+def fitted_density(deviations, shape, f):
+    return math.sqrt(sum(v * v * p for v, p in zip(deviations, fit.section_densities(f, shape))))
+
+
+class ShapedNoise(unittest.TestCase):
+
+    def test_flat_density(self):
+        tail = (30e6, 0.7, 45e6)
+        density = [100e-9] * len(NOISE_FREQS)
+        deviations, worst = fit.shaped_noise(NOISE_FREQS, density, *tail)
+        shape = fit.noise_shape(*tail)
+        for f in decades(3e3, 10e6, 5):
+            self.assertAlmostEqual(fitted_density(deviations, shape, f) / 100e-9, 1, delta=0.06)
+        # 100 nV/rtHz to 10 MHz is 0.316 mVrms
+        power = fit.band_power(lambda f: fitted_density(deviations, shape, f) ** 2, 1e3, 10e6)
+        self.assertAlmostEqual(math.sqrt(power) / 0.316e-3, 1, delta=0.03)
+
+    def test_peak_is_followed(self):
+        # a resonance of Q = 1 at 200 kHz ten times above a 50 nV/rtHz floor
+        tail = (30e6, 0.7, 45e6)
+        density = [50e-9 * math.sqrt(1 + 99 / (1 + (f / 200e3 - 200e3 / f) ** 2)) for f in NOISE_FREQS]
+        deviations, worst = fit.shaped_noise(NOISE_FREQS, density, *tail)
+        shape = fit.noise_shape(*tail)
+        self.assertAlmostEqual(fitted_density(deviations, shape, 200e3) / 500e-9, 1, delta=0.1)
+        self.assertAlmostEqual(fitted_density(deviations, shape, 5e6) / 50e-9, 1, delta=0.15)
+        peak = max(decades(1e3, 30e6, 40), key=lambda f: fitted_density(deviations, shape, f))
+        self.assertAlmostEqual(math.log10(peak / 200e3), 0, delta=0.1)
+
+    def test_chain_like_density(self):
+        tail = (6.2e6, 0.71, 19e6)
+        density = [chain_like_density(f) for f in NOISE_FREQS]
+        deviations, worst = fit.shaped_noise(NOISE_FREQS, density, *tail)
+        self.assertLess(abs(worst - 1), 0.1)
+        self.assertEqual(len(fit.noise_parameters(deviations, *tail)), 5 + 2 * fit.NOISE_SECTIONS)
+
+    def test_bad_records_fail(self):
+        tail = (6.2e6, 0.71, 19e6)
+        density = [chain_like_density(f) for f in NOISE_FREQS]
+        cases = {
+            "negative": (NOISE_FREQS, density[:10] + [-density[10]] + density[11:]),
+            "nan": (NOISE_FREQS, density[:10] + [float("nan")] + density[11:]),
+            "short": (NOISE_FREQS[:60], density[:60]),
+            "late start": (NOISE_FREQS[20:], density[20:]),
+            "unequal": (NOISE_FREQS, density[:-1]),
+            "falling": (NOISE_FREQS[::-1], density[::-1]),
+        }
+        for case, (freqs, values) in cases.items():
+            with self.subTest(case=case):
+                with self.assertRaises(fit.FitError):
+                    fit.shaped_noise(freqs, values, *tail)
+
+    def test_record_rms(self):
+        rms = fit.record_rms(os.path.join(CASES, "quiet_noise.txt"), os.path.join(CASES, "quiet_clean.txt"), least=8)
+        self.assertAlmostEqual(rms, 2e-3, delta=1e-9)
+
+    def test_bad_quiet_records_fail(self):
+        clean = os.path.join(CASES, "quiet_clean.txt")
+        for case in ("quiet_garbled.txt", "quiet_short.txt", "no_such_record.txt"):
+            with self.subTest(case=case):
+                with self.assertRaises(fit.FitError):
+                    fit.record_rms(os.path.join(CASES, case), clean, least=8)
+        with self.assertRaises(fit.FitError):
+            fit.record_rms(clean, clean)
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,9 @@ import os
 import tempfile
 import unittest
 
-from common import BUILD, CASES, level_at, pattern_changes, run
+from common import BUILD, CASES, chain_like_density, level_at, load_module, pattern_changes, run
+
+fit = load_module("fit", "tools/fit.py")
 
 MODEL = os.path.join(BUILD, "sim", "amrx_model.vvp")
 PARAMS = os.path.join(CASES, "model_params.txt")
@@ -102,6 +104,36 @@ class Model(unittest.TestCase):
                 for seed in (1, 1, 2)]
         self.assertEqual(runs[0], runs[1])
         self.assertGreater(runs[0] + runs[2], 0)
+
+    def test_quiet_noise_follows_the_fitted_density(self):
+        # the fit of a chain-like density, 2.06 mVrms from 1 kHz to 44.7 MHz
+        freqs = [1e3 * 10 ** (index / 20) for index in range(94)]
+        density = [chain_like_density(f) for f in freqs]
+        tail = (6.2e6, 0.71, 19e6)
+        deviations, _ = fit.shaped_noise(freqs, density, *tail)
+        folder = tempfile.mkdtemp(prefix="model_")
+        params = os.path.join(folder, "params.txt")
+        with open(PARAMS) as source, open(params, "w") as handle:
+            handle.writelines(line for line in source if not line.startswith("noise_"))
+            for name, value in fit.noise_parameters(deviations, *tail).items():
+                handle.write(f"{name} {value:.9e}\n")
+        records = []
+        for noise in (1, 0):
+            record = os.path.join(folder, f"quiet_{noise}.txt")
+            result, found = figures("+quiet_us=100", "+sample_ns=1", f"+record={record}", f"+noise={noise}",
+                                    "+seed=3", params=params)
+            self.assert_ran(result)
+            self.assertEqual(found["samples"], 100000)
+            records.append(record)
+        total = math.sqrt(fit.band_power(lambda f: fit.log_interpolate(freqs, [d * d for d in density], f),
+                                         freqs[0], freqs[-1]))
+        self.assertAlmostEqual(total, 2.06e-3, delta=0.01e-3)
+        self.assertAlmostEqual(fit.record_rms(*records) / total, 1, delta=0.05)
+
+    def test_quiet_run_needs_a_record(self):
+        result, found = figures("+quiet_us=10", "+sample_ns=1", "+noise=1")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("samples", found)
 
     def test_bad_parameter_files_fail(self):
         cases = {"missing": "bq_q missing", "unknown": "unknown name bq_zeta",

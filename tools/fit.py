@@ -318,6 +318,223 @@ def slicer_delay(times, v_in, out, up, down, threshold):
     return max(rise_out - rise_in, fall_out - fall_in)
 
 
+def trip_distance(up, down):
+    """Farther of the two trip points from zero input."""
+    return max(up, -down)
+
+
+def worst_trips(trips):
+    """trips: {seed: (up, down)}. The seed whose farther trip point lies
+    farthest from zero, the lower seed on a tie."""
+    if not trips:
+        raise FitError("no seed gave trip points")
+    return max(sorted(trips), key=lambda seed: trip_distance(*trips[seed]))
+
+
+# ----------------------------------------------------------------------------
+# Shaped noise
+# ----------------------------------------------------------------------------
+
+# The model draws its noise every NOISE_STEP_S and interpolates linearly onto
+# its 1 ns step. Bandpass sections, three a decade, each fed by its own draw,
+# are summed and shaped by one second-order lowpass and one pole.
+NOISE_STEP_S = 10e-9
+MODEL_STEP_S = 1e-9
+NOISE_SECTIONS = 14
+NOISE_LOWEST_HZ = 1e3
+NOISE_SECTION_Q = 1.0
+# the generator's bilinear sections have their zero at 50 MHz, so the fit
+# stops well short of it
+NOISE_FIT_TOP_HZ = 30e6
+# the worst ratio of fitted to given density is taken where the density is
+# at least this share of its peak
+NOISE_JUDGED_SHARE = 0.1
+
+
+def section_frequencies():
+    return [NOISE_LOWEST_HZ * 10 ** (index / 3) for index in range(NOISE_SECTIONS)]
+
+
+def bilinear(numerator, denominator, step_s):
+    """Digital (b, a) of an analog section of at most second order, given by
+    its coefficients in s from the constant up, with a[0] = 1."""
+    k = 2 / step_s
+
+    def mapped(c0, c1, c2):
+        return (c0 + c1 * k + c2 * k * k, 2 * c0 - 2 * c2 * k * k, c0 - c1 * k + c2 * k * k)
+
+    b = mapped(*numerator)
+    a = mapped(*denominator)
+    return tuple(value / a[0] for value in b), tuple(value / a[0] for value in a)
+
+
+def warped(frequency, step_s):
+    """Analog angular frequency that the bilinear map puts at frequency."""
+    if not 0 < frequency < 0.5 / step_s:
+        raise FitError(f"{frequency:.4g} Hz lies outside the noise generator's band")
+    return 2 / step_s * math.tan(math.pi * frequency * step_s)
+
+
+def bandpass_section(frequency, q, step_s):
+    w = warped(frequency, step_s)
+    return bilinear((0, 1 / (q * w), 0), (1, 1 / (q * w), 1 / (w * w)), step_s)
+
+
+def lowpass_section(frequency, q, step_s):
+    w = warped(frequency, step_s)
+    return bilinear((1, 0, 0), (1, 1 / (q * w), 1 / (w * w)), step_s)
+
+
+def pole_section(frequency, step_s):
+    w = warped(frequency, step_s)
+    return bilinear((1, 0, 0), (1, 1 / w, 0), step_s)
+
+
+def section_power(section, frequency, step_s):
+    """|H|^2 of a digital section at frequency."""
+    b, a = section
+    z = cmath.exp(-2j * math.pi * frequency * step_s)
+    return abs((b[0] + b[1] * z + b[2] * z * z) / (a[0] + a[1] * z + a[2] * z * z)) ** 2
+
+
+def interpolation_power(frequency, step_s=NOISE_STEP_S, fine_s=MODEL_STEP_S):
+    """Power response of linear interpolation from step_s onto fine_s."""
+    ratio = step_s / fine_s
+    x = math.pi * frequency * fine_s
+    if math.sin(x) == 0:
+        return 1.0
+    return (math.sin(x * ratio) / (ratio * math.sin(x))) ** 4
+
+
+def noise_shape(lowpass_hz, lowpass_q, pole_hz, step_s=NOISE_STEP_S):
+    """The sections: (bandpass list, tail)."""
+    bands = [bandpass_section(f, NOISE_SECTION_Q, step_s) for f in section_frequencies()]
+    tail = [lowpass_section(lowpass_hz, lowpass_q, step_s), pole_section(pole_hz, step_s)]
+    return bands, tail
+
+
+def section_densities(frequency, shape, step_s=NOISE_STEP_S):
+    """One-sided density (V^2/Hz) at frequency that each section gives on the
+    model's step for a draw of unit variance."""
+    bands, tail = shape
+    common = 2 * step_s * interpolation_power(frequency, step_s)
+    for section in tail:
+        common *= section_power(section, frequency, step_s)
+    return [common * section_power(section, frequency, step_s) for section in bands]
+
+
+def nonnegative_least_squares(rows, targets, sweeps=20000):
+    """Weights w >= 0 that minimise |rows w - targets|, by coordinate descent
+    on the normal equations."""
+    size = len(rows[0])
+    gram = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(size)]
+    if any(gram[i][i] <= 0 for i in range(size)):
+        raise FitError("a noise section adds nothing where the density is given")
+    weights = [0.0] * size
+    for _ in range(sweeps):
+        largest = 0.0
+        for i in range(size):
+            step = (right[i] - sum(gram[i][j] * weights[j] for j in range(size))) / gram[i][i]
+            new = max(0.0, weights[i] + step)
+            largest = max(largest, abs(new - weights[i]))
+            weights[i] = new
+        if largest <= 1e-12 * max(weights):
+            break
+    return weights
+
+
+def band_power(density, low, high, per_decade=200):
+    """Integral of density(f) from low to high, trapezoids on a log grid."""
+    count = max(1, int(math.ceil(math.log10(high / low) * per_decade)))
+    freqs = [low * (high / low) ** (index / count) for index in range(count + 1)]
+    values = [density(f) for f in freqs]
+    return sum((freqs[i + 1] - freqs[i]) * (values[i] + values[i + 1]) / 2 for i in range(count))
+
+
+def shaped_noise(freqs, density, lowpass_hz, lowpass_q, pole_hz):
+    """Standard deviation of each section's draw, so that the model's density
+    follows density (V/rtHz at freqs, rising frequency from 1 kHz). The fit
+    is by relative error up to NOISE_FIT_TOP_HZ, and one factor then gives
+    the density's own power up to there. Returns the deviations and the
+    worst ratio of fitted to given density (in V/rtHz) where the density is
+    at least NOISE_JUDGED_SHARE of its peak, up to the fit's top."""
+    if len(freqs) != len(density):
+        raise FitError("noise record with unequal columns")
+    if any(not math.isfinite(value) or value <= 0 for value in list(freqs) + list(density)):
+        raise FitError("noise record with a value that is not positive")
+    if any(high <= low for low, high in zip(freqs, freqs[1:])):
+        raise FitError("noise record not in rising frequency")
+    if freqs[0] > NOISE_LOWEST_HZ * 1.01 or freqs[-1] < NOISE_FIT_TOP_HZ:
+        raise FitError(f"the noise record spans {freqs[0]:.4g} to {freqs[-1]:.4g} Hz")
+    fitted_points = [(f, value) for f, value in zip(freqs, density) if f <= NOISE_FIT_TOP_HZ]
+    if len(fitted_points) < 2 * NOISE_SECTIONS:
+        raise FitError(f"{len(fitted_points)} noise points for {NOISE_SECTIONS} sections")
+
+    shape = noise_shape(lowpass_hz, lowpass_q, pole_hz)
+    rows = [[power / value ** 2 for power in section_densities(f, shape)] for f, value in fitted_points]
+    weights = nonnegative_least_squares(rows, [1.0] * len(rows))
+    if not any(weights):
+        raise FitError("no noise section fits")
+
+    def model_density(f):
+        return sum(w * p for w, p in zip(weights, section_densities(f, shape)))
+
+    def given_density(f):
+        return log_interpolate(freqs, [value ** 2 for value in density], f)
+
+    top = fitted_points[-1][0]
+    factor = band_power(given_density, freqs[0], top) / band_power(model_density, freqs[0], top)
+    weights = [w * factor for w in weights]
+
+    floor = NOISE_JUDGED_SHARE * max(value for _, value in fitted_points)
+    ratios = [math.sqrt(sum(w * r for w, r in zip(weights, row))) for row, (_, value) in zip(rows, fitted_points)
+              if value >= floor]
+    worst = max(ratios, key=lambda ratio: abs(math.log(ratio)))
+    return [math.sqrt(w) for w in weights], worst
+
+
+def noise_parameters(deviations, lowpass_hz, lowpass_q, pole_hz):
+    """The model's noise_* parameters."""
+    if len(deviations) != NOISE_SECTIONS:
+        raise FitError(f"{len(deviations)} noise deviations for {NOISE_SECTIONS} sections")
+    values = {"noise_step_s": NOISE_STEP_S, "noise_section_q": NOISE_SECTION_Q, "noise_lowpass_hz": lowpass_hz,
+              "noise_lowpass_q": lowpass_q, "noise_pole_hz": pole_hz}
+    for index, (frequency, deviation) in enumerate(zip(section_frequencies(), deviations), start=1):
+        values[f"noise_hz_{index}"] = frequency
+        values[f"noise_v_{index}"] = deviation
+    return values
+
+
+def record_rms(with_noise, without_noise, least=1000):
+    """rms of the difference of two records of one value a line, taken at
+    the same instants with and without noise."""
+    records = []
+    for path in (with_noise, without_noise):
+        try:
+            with open(path) as handle:
+                lines = [line.split() for line in handle if line.strip()]
+        except OSError as error:
+            raise FitError(f"no record: {error}")
+        values = []
+        for number, line in enumerate(lines, start=1):
+            try:
+                if len(line) != 1:
+                    raise ValueError
+                value = float(line[0])
+            except ValueError:
+                raise FitError(f"{path}: line {number} is no single number")
+            if not math.isfinite(value):
+                raise FitError(f"{path}: line {number} holds nan or inf")
+            values.append(value)
+        if len(values) < least:
+            raise FitError(f"{path}: {len(values)} samples, fewer than {least}")
+        records.append(values)
+    if len(records[0]) != len(records[1]):
+        raise FitError(f"records of {len(records[0])} and {len(records[1])} samples")
+    return math.sqrt(sum((a - b) ** 2 for a, b in zip(*records)) / len(records[0]))
+
+
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
@@ -325,13 +542,14 @@ def slicer_delay(times, v_in, out, up, down, threshold):
 NAMES = (
     "temp_c", "amm_r27_ohm", "amm_tc1_per_k",
     "sense_gain", "sense_pole_hz", "sense_vout0_v", "sense_vos_v", "sense_vout_min_v", "sense_vout_max_v",
-    "sense_tap_ohm", "sense_en_v_rthz",
-    "bq_gain", "bq_f0_hz", "bq_q", "bq_vos_v", "bq_clip_v", "bq_en_v_rthz",
+    "sense_tap_ohm",
+    "bq_gain", "bq_f0_hz", "bq_q", "bq_vos_v", "bq_clip_v",
     "servo_gm_s", "servo_c_f", "servo_gout_s", "servo_vos_v", "servo_boost_v", "servo_boost_gm_s",
     "servo_boost_imax_a", "servo_itap_min_a", "servo_itap_max_a",
     "slicer_up_v", "slicer_down_v", "slicer_delay_s",
+    "noise_step_s", "noise_section_q", "noise_lowpass_hz", "noise_lowpass_q", "noise_pole_hz",
     "vcm_v",
-)
+) + tuple(f"noise_{kind}_{index}" for index in range(1, NOISE_SECTIONS + 1) for kind in ("hz", "v"))
 
 
 def parameter_text(values, comment=""):
@@ -346,3 +564,5 @@ def parameter_text(values, comment=""):
     lines = [f"# {line}" for line in comment.splitlines()]
     lines += [f"{name:<{width}}  {values[name]:.6e}" for name in NAMES]
     return "\n".join(lines) + "\n"
+
+
