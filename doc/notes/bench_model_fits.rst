@@ -28,13 +28,11 @@ sense_vos_v                            sense_ac        inverting input less amm_
 sense_vout0_v                          sense_ac        intercept that makes the linear law give the point
 sense_tap_ohm, sense_vout_min/max_v    sense_dc        slope at the point over 10 uA, extremes of a sweep of the
                                                        tap current from -250 to +300 uA
-sense_en_v_rthz                        sense_ac        .noise at sense_out over the gain, at 1 MHz
 bq_gain, bq_f0_hz, bq_q                biquad          least squares on K/H down to half the DC gain, with the
                                                        servo (held) and slicer as loads
 bq_vos_v, vcm_v                        biquad          V_bq with sense_out at vcm, vcm
 bq_clip_v                              biquad          smaller of the two swings of a DC sweep of sense_out over
                                                        vcm plus and minus 0.4 V
-bq_en_v_rthz                           biquad          .noise of V_bq over the gain, at 1 MHz
 servo_gout_s                           servo_dc        slope of the tap current against the held integrator
                                                        voltage, where it equals the sense point's current
 servo_gm_s, servo_vos_v                servo_gm        slope within 20 mV of the zero of the current into a2,
@@ -43,10 +41,20 @@ servo_boost_v, _gm_s, _imax_a          servo_gm        current beyond gm, line t
                                                        value within bq_clip_v on each side, the weaker side
 servo_c_f                              servo_gm        admittance of the held integrator at 50 to 200 kHz
 servo_itap_min_a, servo_itap_max_a     servo_limit     tap current with the integrator free, V_bq at +-0.3 V
-slicer_up_v, slicer_down_v             slicer          DC sweeps of V_bq up and down, crossing of vdd/2
-slicer_delay_s                         slicer          worse edge, from the trip point to vdd/2 at rx_out, for
-                                                       edges of -25 to +25 mV in 40 ns into 50 fF
+slicer_up_v, slicer_down_v             slicer_dc       DC sweeps of V_bq up and down in 0.02 mV steps, crossing
+                                                       of vdd/2, at the worst of mismatch seeds 1 to 40 (the
+                                                       larger of slicer_up_v and -slicer_down_v)
+slicer_delay_s                         slicer          worse edge, from the nominal slicer's trip point to vdd/2
+                                                       at rx_out, for edges of -25 to +25 mV in 40 ns into 50 fF
+noise_*                                chain_noise     14 section deviations fitted to the chain's .noise density
+                                                       at V_bq, 1 kHz to 50 MHz (model structure, section 4)
 =====================================  ==============  ==========================================================
+
+The slicer_dc deck runs once for each seed, with the corner's header
+rewritten so that every model section the kit also gives with mismatch is
+swapped for that one (mos_tt for mos_tt_mismatch, res_wcs for
+res_wcs_mismatch, and so on) and the seed set. At tt these are the sections of the header that signoff writes
+for a mismatch sample.
 
 The decks with the held integrator include the chain's point as a nodeset
 and sweep out from it one way at a time. Without it the first point of a

@@ -31,8 +31,9 @@ servo    v = V_bq + servo_vos_v, i_int = servo_gm_s v plus the boost
          servo_boost_v)) where abs(v) > servo_boost_v,
          d(i_tap)/dt = servo_gout_s i_int / servo_c_f, i_tap held between
          servo_itap_min_a and servo_itap_max_a
-slicer   rx_out rises slicer_delay_s after V_bq rises through slicer_up_v, and
-         falls slicer_delay_s after it falls through slicer_down_v
+slicer   u = V_bq plus the noise of section 4; rx_out rises slicer_delay_s
+         after u rises through slicer_up_v, and falls slicer_delay_s after
+         it falls through slicer_down_v
 =======  ======================================================================
 
 The model assumes no sign. The servo loop is negative feedback where the
@@ -73,22 +74,40 @@ interpolation, so rx_out is not bound to the grid.
 A 0.5 ns step would halve the ripple error, but Icarus reads every real
 variable through its VPI layer and the model's CPU time is set by the number
 of steps. The blocks therefore keep their coefficients and state in real
-arrays, which Icarus reads several times faster. A 10,000-bit record at
-0.3 mV (tests/cases/model_params.txt) took 128 s of CPU on one core with
-noise and 79 s without, while other simulations loaded the machine; the two
-$dist_normal calls of each step take the difference.
+arrays, which Icarus reads several times faster. A 1,000-bit record at
+0.5 mV (tests/cases/model_params.txt) took 10.6 s of CPU on one core with
+noise and 5.8 s without, while other simulations loaded the machine; the
+noise generator's 14 draws every 10 ns and its interpolation take the
+difference.
 
 4 Noise
 -------
 
-With +noise=1 each step draws two Gaussian samples from one $dist_normal
-sequence seeded by +seed (default 1): one is added to the ammeter drop at the
-sense amplifier's input, with a standard deviation of sense_en_v_rthz times
-the square root of half the sample rate, and the other to the biquad's input,
-with bq_en_v_rthz likewise. The two sources are therefore white up to 500 MHz
-with the densities given at 1 MHz. Linear interpolation between samples shapes
-them by the fourth power of sinc(f x 1 ns), which is within 0.03 % of one below
-6 MHz.
+With +noise=1 the chain's noise at V_bq is added to the slicer's input
+alone, and the servo integrates the quiet V_bq. The density that the
+generator follows is that of the whole chain, servo loop and the servo's and
+biquad's own sources included, so noise fed through the model's servo would
+be counted twice.
+
+The generator (model/amrx_model_noise.sv) draws one Gaussian sample for each
+of 14 bandpass sections every noise_step_s (10 ns), from one $dist_normal
+sequence seeded by +seed (default 1). Section N has its centre at
+noise_hz_N, three a decade from 1 kHz to 21.5 MHz, a Q of noise_section_q
+(1) and a peak gain of one, and its draw has a standard deviation of
+noise_v_N. The sum passes a second-order lowpass (noise_lowpass_hz,
+noise_lowpass_q) and a pole (noise_pole_hz), and is interpolated linearly
+onto the 1 ns step. Every section is the bilinear map of its analog
+prototype with the centre frequency prewarped.
+
+For a draw of deviation s every T through a response H, the density on the
+1 ns grid is 2 T s^2 abs(H)^2 times (sin(pi f T) / (10 sin(pi f 1 ns)))^4,
+the second factor from the interpolation. The model bench fits the 14
+deviations to the chain's .noise density at V_bq by non-negative least
+squares on the relative error from 1 kHz to 30 MHz, with the lowpass at the
+biquad's f0 and Q and the pole at the sense amplifier's pole, and then scales
+them by one factor, so the model's power over that span equals the chain's.
+Beyond 30 MHz the bilinear map's zero at 50 MHz takes the model's density
+away from the chain's.
 
 5 Runner
 --------
@@ -111,6 +130,9 @@ Option                                   Meaning
                                          across the ammeter
 +record=FILE                             t, V_bq and rx_out, at most 20,000
                                          lines
++quiet_us=U +sample_ns=S +record=FILE    no data and no ripple; the slicer
+                                         input every S ns for U us, one
+                                         value a line, after a 100 us lead
 =======================================  ====================================
 
 The stimulus is that of the transistor benches: a 3 us lead-in, four preamble
@@ -120,4 +142,9 @@ each half-bit centre plus 100 ns. A data run prints bit_errors and
 bits_checked, and with steps first_bit_a_us, first_bit_b_us and first_bit_us,
 the worse of the two. A sine run settles for 40 us and three periods, then
 fits a sine, a cosine and a constant to V_bq over whole periods (at least
-10 us and two periods) and prints gain_db from the ammeter drop to V_bq.
+10 us and two periods) and prints gain_db from the ammeter drop to V_bq. A
+quiet run prints samples and sample_ns. The model bench takes two, with and
+without noise at seed 7, and prints the rms of their difference as
+model_noise_mv. Sections below about 10 kHz are still building up during the
+lead and a 200 us record cannot hold them, but they carry a negligible share
+of the power.
