@@ -30,9 +30,9 @@ set wr_vecnames
 * hysteresis band. Newton needs more than the default 50 iterations to
 * cross the fold at some seeds (see the mismatch bench's DC deck).
 option itl2=400
-dc vd -12m 12m 0.02m
+dc vd -8m 8m 0.05m
 wrdata slicer_up.txt v(rx_out)
-dc vd 12m -12m -0.02m
+dc vd 8m -8m -0.05m
 wrdata slicer_down.txt v(rx_out)
 .endc
 .end

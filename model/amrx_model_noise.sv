@@ -10,7 +10,7 @@ module amrx_model_noise;
     localparam int  TAIL     = 2;
     localparam real PI       = 3.14159265358979;
 
-    // section coefficients b0 b1 b2 a1 a2 and states, named by index (see
+    // tail coefficients and generator state, named by index (see
     // amrx_model.sv)
     localparam int B0 = 0;
     localparam int B1 = 1;
@@ -18,17 +18,21 @@ module amrx_model_noise;
     localparam int A1 = 3;
     localparam int A2 = 4;
 
-    localparam int LAST    = 0;
-    localparam int NEXT    = 1;
-    localparam int SLOPE   = 2;
-    localparam int SUM     = 3;
-    localparam int DRAW    = 4;
-    localparam int OUT     = 5;
+    localparam int LAST  = 0;
+    localparam int NEXT  = 1;
+    localparam int SLOPE = 2;
+    localparam int SUM   = 3;
+    localparam int DRAW  = 4;
+    localparam int OUT   = 5;
 
-    real    band [SECTIONS][5];
+    // Bandpass section i: y = gain (x - x2) - a1 y1 - a2 y2, its b1 zero and
+    // its draw's deviation folded into gain; transposed direct form II
+    real    gain [SECTIONS];
+    real    a1 [SECTIONS];
+    real    a2 [SECTIONS];
+    real    first [SECTIONS];
+    real    second [SECTIONS];
     real    tail [TAIL][5];
-    real    sigma [SECTIONS];
-    real    band_state [SECTIONS][2];
     real    tail_state [TAIL][2];
     real    x [6];
     integer ratio;
@@ -94,31 +98,31 @@ module amrx_model_noise;
         x[OUT] = 0.0;
     endtask
 
-    // bandpass section i, after setup
+    // bandpass section i, after setup; $dist_normal draws in millionths
     task set_section(input int i, input real hz, input real v);
         real w;
         if (v < 0.0) $fatal(1, "amrx_model: noise_v_%0d %g", i + 1, v);
         w = warped(hz, coarse_s);
         bilinear(0.0, 1.0 / (q * w), 0.0, 1.0, 1.0 / (q * w), 1.0 / (w * w), coarse_s);
-        for (int j = 0; j < 5; j++) band[i][j] = c[j];
-        sigma[i] = v;
-        band_state[i][0] = 0.0;
-        band_state[i][1] = 0.0;
+        gain[i] = c[B0] * v * 1e-6;
+        a1[i] = c[A1];
+        a2[i] = c[A2];
+        first[i] = 0.0;
+        second[i] = 0.0;
     endtask
 
     // ------------------------------------------------------------------------
     // Time step
     // ------------------------------------------------------------------------
 
-    // one coarse sample: a draw into every section (transposed direct form
-    // II), the sum through the tail
+    // one coarse sample: a draw into every section, the sum through the tail
     task draw();
         x[SUM] = 0.0;
         for (int i = 0; i < SECTIONS; i++) begin
-            x[DRAW] = sigma[i] * $dist_normal(seed, 0, 1000000) * 1e-6;
-            x[OUT] = band[i][B0] * x[DRAW] + band_state[i][0];
-            band_state[i][0] = band[i][B1] * x[DRAW] - band[i][A1] * x[OUT] + band_state[i][1];
-            band_state[i][1] = band[i][B2] * x[DRAW] - band[i][A2] * x[OUT];
+            x[DRAW] = $dist_normal(seed, 0, 1000000);
+            x[OUT] = gain[i] * x[DRAW] + first[i];
+            first[i] = second[i] - a1[i] * x[OUT];
+            second[i] = -gain[i] * x[DRAW] - a2[i] * x[OUT];
             x[SUM] += x[OUT];
         end
         for (int i = 0; i < TAIL; i++) begin
@@ -136,7 +140,6 @@ module amrx_model_noise;
             draw();
             x[NEXT] = x[SUM];
             x[SLOPE] = (x[NEXT] - x[LAST]) / ratio;
-            x[OUT] = x[LAST];
         end
         v = x[LAST] + x[SLOPE] * phase;
         phase = phase == ratio - 1 ? 0 : phase + 1;
