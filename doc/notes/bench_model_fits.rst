@@ -64,46 +64,63 @@ log that shows the fallback fails the bench.
 2 Figures
 ---------
 
-Table 2 lists the fits and the model's figures from
-``signoff sim signoff/amrx.toml model --corner C`` on commit 383c4f6, at the
-three corners. The fits come from schematic blocks with the extracted biquad,
-the gain_chain_db figure is the transistor chain's (schematic blocks,
-extracted biquad), and the last five rows are the model's. The tt run,
-repeated on commit f109c64 with the later model, gave the same figures.
+Table 2 lists the fits from ``signoff sim signoff/amrx.toml model --corner C``
+on commit 50d86a0, at the three corners. They come from schematic blocks
+with the extracted biquad.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow        fast
 ==========================  ==========  ==========  ==========
 sense_gain                  19.96       19.96       19.90
-sense_pole_hz               19.3 M      13.9 M      25.1 M
+sense_pole_hz               19.2 M      13.9 M      25.1 M
 sense_tap_ohm               4691        5091        4260
-sense_en_v_rthz             8.08 n      7.60 n      8.70 n
-bq_gain                     4.618       4.679       4.540
-bq_f0_hz                    6.19 M      5.20 M      7.30 M
-bq_q                        0.706       0.741       0.665
-bq_clip_v                   0.847       0.990       0.723
-bq_en_v_rthz                29.4 n      26.0 n      34.0 n
+bq_gain                     4.621       4.681       4.540
+bq_f0_hz                    6.31 M      5.31 M      7.42 M
+bq_q                        0.704       0.741       0.665
+bq_clip_v                   0.821       0.953       0.695
 servo_gm_s                  0.967 u     0.960 u     0.993 u
 servo_c_f                   15.5 p      17.0 p      14.0 p
 servo_gout_s                -513 u      -474 u      -528 u
 servo_vos_v                 0.51 m      0.42 m      0.43 m
-servo_boost_v               0.120       0.094       0.156
-servo_boost_gm_s            9.03 u      7.23 u      10.4 u
-servo_boost_imax_a          4.99 u      3.41 u      5.69 u
+servo_boost_v               0.120       0.094       0.157
+servo_boost_gm_s            9.04 u      7.23 u      10.4 u
+servo_boost_imax_a          4.97 u      3.41 u      5.44 u
 servo_itap_min/max_a        -130/121 u  -137/114 u  -108/126 u
-slicer_up_v, slicer_down_v  +-0.875 m   +-0.825 m   +-0.925 m
+slicer_up_v                 2.775 m     2.725 m     2.825 m
+slicer_down_v               1.075 m     1.125 m     0.975 m
 slicer_delay_s              11.3 n      13.6 n      10.2 n
-gain_chain_db               39.93       40.05       39.73
+==========================  ==========  ==========  ==========
+
+The worst slicer seed was seed 39 at every corner. The nominal slicer's trip
+points, which set the delay, were +-0.875, +-0.825 and +-0.925 mV in the
+earlier run of commit 383c4f6.
+
+Table 3 gives the figures of the same runs. noise_out_mv is the chain's
+.noise at V_bq from 1 kHz to 50 MHz (schematic blocks, extracted biquad),
+noise_fit_worst the worst ratio of the fitted to the chain's density (in
+V/rtHz) from 1 kHz to 30 MHz where that density is at least a tenth of its
+peak, and gain_chain_db the transistor chain's gain at 1 MHz. The other rows
+are the model's.
+
+==========================  ==========  ==========  ==========
+Figure                      tt          slow        fast
+==========================  ==========  ==========  ==========
+noise_out_mv                2.630       2.322       2.976
+model_noise_mv              2.629       2.322       2.976
+model_noise_ratio           0.9997      1.0000      0.9998
+noise_fit_worst             0.963       0.949       1.077
+gain_chain_db               39.92       40.04       39.71
 gain_model_db               39.50       39.66       39.28
-gain_error_db               0.43        0.39        0.45
-bit_errors_10k (0.3 mV)     0           0           0
+gain_error_db               0.42        0.38        0.44
+bit_errors_10k (0.3 mV)     3           1           14
 bit_errors_10k_05           0           0           0
 first_bit_us                2.5         2.5         2.5
 ==========================  ==========  ==========  ==========
 
-At tt the model's BER sweep (2,000 bits a point, noise on, seed 1) gave 46
-errors at 0.1 mV, 1 at 0.2 mV and none from 0.3 to 0.5 mV (ber_sweep.csv in
-the run folder).
+At tt the model's BER sweep (2,000 bits a point, noise on, seed 1) gave 375
+errors at 0.1 mV, 21 at 0.2 mV and none from 0.3 to 0.5 mV (ber_sweep.csv in
+the run folder). The model bench took 284, 201 and 154 s at tt, slow and
+fast (478, 359 and 298 s of CPU), one corner at a time.
 
 3 Limits of the fit
 -------------------

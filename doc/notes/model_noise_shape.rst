@@ -21,5 +21,6 @@ density of 100 nV/rtHz the fitted density then sat 24 to 30 % high from
 scale put the missing power into the band. The factor is now taken over the
 span of the fit, 1 kHz to 30 MHz, and the flat density is followed within
 4 % from 1 kHz to 10 MHz. At tt the chain's density above 30 MHz carries less than 0.1 % of its
-power, so the model's rms and the chain's agree within the record's
-statistics (model_noise_ratio of 0.9997 at tt and 1.000 at slow).
+power. The model's rms in a 200 us quiet record and the chain's agree
+within 0.03 % at tt, slow and fast (model_noise_ratio, ``signoff sim
+signoff/amrx.toml model`` on commit 50d86a0).
