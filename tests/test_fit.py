@@ -94,14 +94,6 @@ class Responses(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.single_pole(freqs, [lowpass1(20.0, 20e6)(f) for f in freqs])
 
-    def test_noise_referred_to_the_input(self):
-        # 8 nV/rtHz at the input through a gain of 20 with its pole at 20 MHz
-        freqs = decades(100e3, 10e6, 20)
-        response = lowpass1(20.0, 20e6)
-        output = [8e-9 * abs(response(f)) for f in freqs]
-        density = fit.input_density(freqs, output, freqs, [response(f) for f in freqs], 1e6)
-        self.assertAlmostEqual(density / 8e-9, 1, delta=0.01)
-
 
 # ----------------------------------------------------------------------------
 # Servo

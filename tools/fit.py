@@ -217,11 +217,6 @@ def magnitude_at(freqs, response, frequency):
     return log_interpolate(freqs, [abs(h) for h in response], frequency)
 
 
-def input_density(freqs, output_density, response_freqs, response, frequency):
-    """Output noise density referred to the input through the response."""
-    return log_interpolate(freqs, output_density, frequency) / magnitude_at(response_freqs, response, frequency)
-
-
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
