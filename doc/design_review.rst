@@ -13,7 +13,11 @@ the last column are signoff rows of signoff/amrx.toml or its locked limits.
 Rows D1 to D3 come from the review of the first cut of the whole chain.
 Rows C1 to C3 come from a review of the later changes to the servo's input
 stage, the trim pins and the slicer by a reviewer who had no part in them,
-who worked by reading and by scratch simulations of single cases. Where the
+who worked by reading and by scratch simulations of single cases.
+Rows E1 to E5 come from a review of the receiver away from its default point
+(every gain code over the PA's range, the slew boost, the model's noise, the
+loop margins and the crossings), made by reading and by whole-chain runs on
+patterns that the benches do not use. Where the
 fix column of a later row gives none, the finding is open.
 
 .. list-table::
@@ -174,3 +178,40 @@ fix column of a later row gives none, the finding is open.
      - To be judged by the model's noise runs, which inject the noise that
        .noise estimates.
      - the model's 10,000-bit runs at 0.5 and 0.3 mV (not built yet)
+   * - E2
+     - The slew-boost dead zone (94, 120 and 156 mV at slow, tt and fast in
+       the model's fits) follows the bias current and rests on the
+       difference of two mirrors, so at slow the boost conducts on the
+       code-11 data peaks (about 80 mV) within about 1.5 sigma.
+     - serious
+     - The dead zone comes from a Vgs/R reference of its own, with the
+       resistor matched to the servo's, and a 1.22 to 1 ratio of cascoded
+       mirror units (doc/notes/amrx_servo_boost_threshold.rst).
+     - own row boost_onset_mv (at least 104 mV, 1.3 times the code-11
+       peak, every corner, 20 seeds)
+   * - E3
+     - The model's noise was 26 % low at every corner: two white densities
+       fitted at 1 MHz, without the biquad's noise near f0, the servo's
+       noise and flicker, and with the slicer's nominal trips.
+     - serious
+     - Shaped noise at the slicer input that follows the chain's .noise at
+       V_bq from 1 kHz to 50 MHz, and the slicer's trips of the worst of 40
+       seeds (doc/notes/model_noise_shape.rst). At 0.3 mV the model counts
+       errors at every corner (doc/notes/model_ber_low_step.rst).
+     - own row model_noise (ratio 0.9 to 1.1, every corner); rows
+       ber_model_stretch and model_ber_05
+   * - E4
+     - The loops deck included a copy of the schematic biquad, so the loop
+       margins marked extracted were the schematic's.
+     - moderate
+     - The loops benches open the CMFB loops in the netlist that signoff
+       supplies (doc/notes/bench_loops_extracted.rst).
+     - rows pm_sense, pm_cmfb, pm_servo and pm_sense_gain_codes;
+       tests/test_loops_open.py
+   * - E5
+     - The lower corner spreads from 60 to 179 kHz over the crossings of
+       doc/crossings.rst, against 70 to 140 kHz, and the loops deck finds no
+       point at ff, -20 C, 1.32 V with bcs passives.
+     - moderate
+     - None yet: the crossings were not rerun on the present design.
+     - signoff/pending rows crossing_f_lower and crossing_loops_ff_cold
