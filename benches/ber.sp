@@ -7,8 +7,9 @@
 .include "$ROOT/benches/pa.inc"
 .include "$ROOT/build/stim/ber.inc"
 
-.param ipa_ma  = 25
-.param step_mv = 0.5
+.param ipa_ma    = 25
+.param gain_code = 1
+.param step_mv   = 0.5
 .csparam step_mv = {step_mv}
 
 * supply and Kelvin return
@@ -21,9 +22,13 @@ vripple  ripple  0  1
 vscale   scale   0  0.5m
 xpa      amm_p 0 level pattern scale ripple pa
 
-* trims at the default codes, 01 and 01
-xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
+* fc trim at the default code 01
+xdut     vdd 0 amm_p amm_n rx_out gain_trim1 gain_trim0 0 vdd amrx
 cload    rx_out  0  50f
+
+* gain code on the trim pins, 1 = vdd
+vtrim1   gain_trim1 0  {vdd*floor(gain_code/2)}
+vtrim0   gain_trim0 0  {vdd*(gain_code - 2*floor(gain_code/2))}
 
 .control
 set num_threads=1

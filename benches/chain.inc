@@ -11,7 +11,7 @@ xammeter  amm_p amm_n vss rsil w=20u l=1.57u b=0 m=1
 xbias     vdd vss vcm ib_sense_bias ib_biquad ib_servo ib_slicer amrx_bias
 xsense    vdd vss ib_sense amm_p amm_n tap sense_out sense_out gain_trim1 gain_trim0 amrx_sense
 xbiquad   vdd vss ib_biquad vcm sense_out vcm bq_p bq_n fc_trim1 fc_trim0 amrx_biquad
-xservo    vdd vss ib_servo vcm bq_p bq_n tap amrx_servo
+xservo    vdd vss ib_servo vcm bq_p bq_n tap gain_trim1 gain_trim0 amrx_servo
 xslicer   vdd vss ib_slicer slicer_p bq_n rx_out amrx_slicer
 
 .ends amrx_probed

@@ -22,7 +22,7 @@ xbiquad  vdd 0 ib_biquad vcm inp vcm bq_p bq_n 0 vdd
 +        a_cmfb1 b_cmfb1 a_cmfb2 b_cmfb2 amrx_biquad_open
 
 * loads: servo and slicer inputs; the servo output works into 4.75 kohm to vss
-xservo   vdd 0 ib_servo vcm bq_p bq_n tap amrx_servo
+xservo   vdd 0 ib_servo vcm bq_p bq_n tap 0 vdd amrx_servo
 xrtap    tap 0 0 rppd w=1e-6 l=18.2e-6 m=1 b=0
 xslicer  vdd 0 ib_slicer bq_p bq_n rx_out amrx_slicer
 cload    rx_out    0  50f

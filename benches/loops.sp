@@ -27,7 +27,7 @@ xammeter amm_p amm_n 0 rsil w=20u l=1.57u b=0 m=1
 xbias    vdd 0 vcm ib_sense ib_biquad ib_servo ib_slicer amrx_bias
 xsense   vdd 0 ib_sense amm_p amm_n b_servo b_sense a_sense gain_trim1 gain_trim0 amrx_sense
 xbiquad  vdd 0 ib_biquad vcm b_sense vcm bq_p bq_n 0 vdd a_cmfb1 b_cmfb1 a_cmfb2 b_cmfb2 amrx_biquad_open
-xservo   vdd 0 ib_servo vcm bq_p bq_n a_servo amrx_servo
+xservo   vdd 0 ib_servo vcm bq_p bq_n a_servo gain_trim1 gain_trim0 amrx_servo
 xslicer  vdd 0 ib_slicer bq_p bq_n rx_out amrx_slicer
 cload    rx_out   0  50f
 

@@ -27,7 +27,7 @@ vin      sense_out 0  dc 0.6 ac 1
 xbiquad  vdd 0 ib_biquad vcm sense_out vcm bq_p bq_n 0 vdd amrx_biquad
 
 * loads: the servo with its integrator held at the point, the slicer
-xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out a1 a2 amrx_servo_open
+xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out 0 vdd a1 a2 amrx_servo_open
 vint     a2 a1    {vint}
 vtap     servo_out 0  {vtap}
 xslicer  vdd 0 ib_slicer bq_p bq_n rx_out amrx_slicer

@@ -31,7 +31,7 @@ vbq      vbq      0  0
 ebq_p    bq_p     0  vol='v(vcm) + v(vbq)/2'
 ebq_n    bq_n     0  vol='v(vcm) - v(vbq)/2'
 
-xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out a1 a2 amrx_servo_open
+xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out 0 vdd a1 a2 amrx_servo_open
 vint     a2 a1    dc {vint} ac 1
 vprobe   tap servo_out  0
 

@@ -24,7 +24,7 @@ vbq      vbq      0  {vlimit}
 ebq_p    bq_p     0  vol='v(vcm) + v(vbq)/2'
 ebq_n    bq_n     0  vol='v(vcm) - v(vbq)/2'
 
-xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out amrx_servo
+xservo   vdd 0 ib_servo vcm bq_p bq_n servo_out 0 vdd amrx_servo
 vprobe   tap servo_out  0
 
 .control

@@ -17,7 +17,7 @@ xsense    vdd vss ib_sense amm_p amm_n tap sense_out sense_out gain_trim1 gain_t
 xbiquad   vdd vss ib_biquad vcm sense_out vcm bq_p bq_n fc_trim1 fc_trim0 amrx_biquad
 
 * DC servo into the feedback tap
-xservo    vdd vss ib_servo vcm bq_p bq_n tap amrx_servo
+xservo    vdd vss ib_servo vcm bq_p bq_n tap gain_trim1 gain_trim0 amrx_servo
 
 * slicer
 xslicer   vdd vss ib_slicer bq_p bq_n rx_out amrx_slicer
