@@ -12,9 +12,9 @@
 .param sense_gain = {gain_code == 0 ? 80*3/17 : gain_code == 1 ? 20 : gain_code == 2 ? 80*6/17 : 40}
 
 * string units from the code's tap to the output
-.param rf2_units = {gain_code < 2 ? 19 : gain_code == 2 ? 37 : 50}
+.param rf2_units = {gain_code < 2 ? 25 : gain_code == 2 ? 40 : 58}
 
-* tap current that puts the output near 0.6 V at 1 ohm, 21 uA at code 01
+* tap current that puts the output near 0.6 V at 1 ohm, 16 uA at code 01
 .param itap = {(0.6 - sense_gain*ipa_ma*1e-3)/(rf2_units*250)}
 .csparam itap_dc = {itap}
 
