@@ -6,3 +6,5 @@ With gain code 11 the ac bench at tt gave 45.7 dB at 25 mA but 24.1 dB at 35 mA,
 Moving the tap down at codes 10 and 11 would hold the full 11 to 47 mV, but it multiplies Rf2 and the lower corner by about 1.9 and 2.6. A first-order highpass at 260 kHz lets the PRBS-7 Miller levels decay to 0.12 of the step instead of 0.26 at 100 kHz, which takes back all that code 11 adds at the slicer. The tap is therefore fixed, and the narrower DC range of codes 10 and 11 is a property of the servo's current limit.
 
 At code 00 the tap cannot keep 0.15 V at 11 mV with any useful Rf2, since the tap voltage is at most the gain of 14.1 times the drop (0.155 V). The fixed tap sits at 10.8 times the drop, 0.118 V at 11 mV, where the servo would also have to sink 106 uA. Code 00 holds the DC from about 15 mV upward.
+
+The fixed tap has since been replaced by a tap chosen by the gain code, with the servo's input transconductance scaled to hold the corner ("Servo tap and gain at every gain code").

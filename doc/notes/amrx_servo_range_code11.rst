@@ -290,3 +290,12 @@ servo whose source side keeps its headroom at code 11 and slow without the
 failure that the larger tails bring, or a DC continuation that the deck
 benches can carry (a dc sweep of the PA current reaches the point, section
 2, but the ac analysis starts its own point from scratch).
+
+9 Later fix
+-----------
+
+The tap of code 11 now sits at 11 times the drop with Rf2 of 58 units, and
+the servo's input degeneration follows the code, so the servo needs at most
+84 uA at 47 mV at fast and the source keeps its headroom. With it the ac and
+loops benches find their point by Newton at code 11 and slow ("Servo tap and
+gain at every gain code").
