@@ -36,15 +36,15 @@ set ipa_high = $&ipa_high
 * both sweeps walk out from the operating point, so each point starts from the last
 * A point of the sweep may take more than the default 50 iterations where the
 * integrator's output moves quickly with the drop.
-option itl2=200
+option itl2=500
 if ramm > 0.5 and ramm < 2
   save v(amm_p) v(xdut.bq_p) v(xdut.bq_n)
   set wr_singlescale
-  dc ipa $&ipa_a $ipa_low -0.2m
+  dc ipa $&ipa_a $ipa_low -0.1m
   let drop = v(amm_p)
   let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
   wrdata range_down.txt drop v_bq
-  dc ipa $&ipa_a $ipa_high 0.2m
+  dc ipa $&ipa_a $ipa_high 0.1m
   let drop = v(amm_p)
   let v_bq = v(xdut.bq_p) - v(xdut.bq_n)
   wrdata range_up.txt drop v_bq
