@@ -61,10 +61,10 @@ the integrator's swing for a given current as it was at code 01.
 ---------
 
 The figures below are from the schematic cells with the extracted biquad,
-at commit 3 of the range branch (taps 55, 40 and 22), from these runs:
+at commit 32727dc, from these runs (``-j 1``):
 
-- ``signoff sim signoff/amrx.toml servo_range --corner CORNER --at gain_code=N``
-- ``signoff sim signoff/amrx.toml ac --corner CORNER --at gain_code=N --at ipa_ma=15,35``
+- ``signoff sim signoff/amrx.toml servo_range --corner CORNER --at gain_code=0,1,2,3``
+- ``signoff sim signoff/amrx.toml ac --corner CORNER --at gain_code=0,1,2,3 --at ipa_ma=15,35``
 
 The servo_range bench sweeps the PA current from 25 mA down to 8 mV and up to
 52 mV across the ammeter and reports the held range. The table gives the
@@ -73,10 +73,10 @@ held drop range at each corner.
 ====  ==============  ==============  ==============
 Code  tt (mV)         slow (mV)       fast (mV)
 ====  ==============  ==============  ==============
-00    8.2 to 51.9     8.1 to 51.8     8.0 to 51.8
-01    8.2 to 51.9     8.1 to 51.8     8.0 to 52.0
-10    8.2 to 51.9     8.1 to 52.0     8.0 to 52.0
-11    8.2 to 51.9     8.1 to 52.0     8.0 to 47.9
+00    8.1 to 51.9     8.1 to 51.9     8.0 to 51.9
+01    8.1 to 52.0     8.1 to 51.9     8.0 to 52.0
+10    8.1 to 52.0     8.1 to 52.0     8.0 to 52.0
+11    8.1 to 52.0     8.1 to 52.0     8.0 to 48.0
 ====  ==============  ==============  ==============
 
 The end at fast and code 11 is set by the 5 mV band: V_bq rises by about
@@ -89,15 +89,15 @@ The ac bench gave the gain and lower corner below, at 15 and 35 mA.
 ====  ======  ===================  ===================
 Code  Corner  Gain (dB)            f_lower (kHz)
 ====  ======  ===================  ===================
-00    tt      38.02, 36.88         102.7, 114.7
-00    slow    37.80, 37.00         93.1, 104.3
-00    fast    38.47, 36.70         108.1, 120.8
-01    tt      40.10, 39.81         107.0, 115.2
-01    slow    40.19, 39.95         96.1, 110.6
-01    fast    40.04, 39.60         114.1, 116.9
-10    tt      42.98, 42.71         116.6, 113.5
-10    slow    43.04, 42.92         103.4, 112.1
-10    fast    42.91, 42.49         125.4, 111.6
+00    tt      38.02, 36.88         102.9, 115.1
+00    slow    37.79, 37.00         93.1, 104.6
+00    fast    38.47, 36.70         108.3, 121.1
+01    tt      40.10, 39.82         107.3, 115.6
+01    slow    40.18, 39.95         96.2, 111.0
+01    fast    40.04, 39.60         114.4, 117.2
+10    tt      42.99, 42.71         117.6, 114.4
+10    slow    43.04, 42.92         104.2, 113.4
+10    fast    42.91, 42.49         126.3, 112.2
 11    tt      46.18, 45.68         122.2, 110.2
 11    slow    46.14, 45.81         110.4, 108.4
 11    fast    46.24, 45.43         130.2, 102.1
@@ -106,7 +106,10 @@ Code  Corner  Gain (dB)            f_lower (kHz)
 At code 11 and slow the chain now finds its point by Newton in the ac and
 loops benches: at 25 mA the upper corner is 5.82 MHz with 7e-6 mV of drift,
 and the sense loop's margin in the loops deck is 59.0 deg with 5e-6 mV of
-drift.
+drift. The taps cost the sense loop about 3 deg of margin at every code,
+because the servo's output capacitance now sits at t01, behind 4.3 kohm of
+string instead of 3.6 kohm: the loops deck gives 49.0, 50.4 and 46.9 deg at
+code 00 at tt, slow and fast, and 56.1 deg at code 01 at tt.
 
 4 Open
 ------
