@@ -111,6 +111,29 @@ because the servo's output capacitance now sits at t01, behind 4.3 kohm of
 string instead of 3.6 kohm: the loops deck gives 49.0, 50.4 and 46.9 deg at
 code 00 at tt, slow and fast, and 56.1 deg at code 01 at tt.
 
+The chain benches were run once more at the default code (``signoff sim
+signoff/amrx.toml BENCH -j 1 --corner CORNER``, with ``--at temp=-20,27,85``
+for noise and ``--at gain_code=N --at ipa_ma=I`` for the two extra ber
+points). The table lists what they gave.
+
+=========================  ======================  ======================  ======================
+Figure                     tt                      slow                    fast
+=========================  ======================  ======================  ======================
+bit errors, 127 bits       0                       0                       0
+bit errors, code 11 40 mA  0                       not run                 not run
+bit errors, code 00 12 mA  0                       not run                 not run
+supply current             1.140 mA                not judged              not judged
+first bit after step       1.5 us                  2.5 us                  3.0 us
+first bit, carrier-on      2.5 us                  3.5 us                  3.5 us
+noise, -20/27/85 C         22.3, 24.1, 26.6 uV     22.1, 24.7, 27.7 uV     not judged
+pm_sense, pm_servo         56.1, 83.7 deg          57.8, 83.5 deg          54.3, 83.8 deg
+pm_cmfb                    80.8 deg                80.3 deg                81.1 deg
+bias settling, 1 us ramp   0.96 us                 not run                 not run
+=========================  ======================  ======================  ======================
+
+The noise is about 1 uV above that of the fixed tap, because the servo's
+output noise current now works into Rf2 of 25 units instead of 19.
+
 4 Open
 ------
 
