@@ -23,10 +23,11 @@ cload    rx_out   0  50f
 set num_threads=1
 save i(vbias)
 let stop = (ramp_us + 50) * 1e-6
-* a 100 ns step limit with KLU moved settle_us at slow and a 1 us ramp from
-* 6.916 to 6.909 us against 20 ns with Sparse, in 0.7 of the time
+* KLU with a 20 ns step limit. At 100 ns the slow corner with a 1 us ramp
+* stopped on a too small time step at 7.3 us, while the servo's integrator
+* swung through its start-up.
 option klu
-tran 10n $&stop 0 100n
+tran 10n $&stop 0 20n
 wrdata bias.txt i(vbias)
 .endc
 .end
