@@ -128,7 +128,7 @@ first bit, carrier-on      2.5 us                  3.5 us                  3.5 u
 noise, -20/27/85 C         22.3, 24.1, 26.6 uV     22.1, 24.7, 27.7 uV     not judged
 pm_sense, pm_servo         56.1, 83.7 deg          57.8, 83.5 deg          54.3, 83.8 deg
 pm_cmfb                    80.8 deg                80.3 deg                81.1 deg
-bias settling, 1 us ramp   0.96 us                 not run                 not run
+bias settling, 1 us ramp   0.96 us                 6.64 us                 0.18 us
 =========================  ======================  ======================  ======================
 
 The noise is about 1 uV above that of the fixed tap, because the servo's
