@@ -23,6 +23,8 @@ vtrim0   gain_trim0 0  {vdd*(gain_code - 2*floor(gain_code/2))}
 
 .control
 set num_threads=1
+* no transient fallback: a point that Newton, gmin and source stepping miss
+* fails the run instead of handing on an unfinished point
 optran 1 1 1 0 1n 0
 
 * ammeter at the corner, for sweep ends at 8 and 52 mV
