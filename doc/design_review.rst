@@ -17,7 +17,11 @@ who worked by reading and by scratch simulations of single cases.
 Rows E1 to E5 come from a review of the receiver away from its default point
 (every gain code over the PA's range, the slew boost, the model's noise, the
 loop margins and the crossings), made by reading and by whole-chain runs on
-patterns that the benches do not use. Where the
+patterns that the benches do not use.
+Rows F1 to F9 come from a review of the code-selected servo tap (the fix of
+E1) by a reviewer who had no part in it, made by reading, by arithmetic on
+the kit's model values, by scratch runs of single switches at four corners
+and by one run of the noise bench at tt and three PA currents. Where the
 fix column of a later row gives none, the finding is open.
 
 .. list-table::
@@ -178,6 +182,20 @@ fix column of a later row gives none, the finding is open.
      - To be judged by the model's noise runs, which inject the noise that
        .noise estimates.
      - the model's 10,000-bit runs at 0.5 and 0.3 mV (not built yet)
+   * - E1
+     - The servo's tap stood 19 units below the sense output, so at gain
+       codes 10 and 11 the servo held the DC only up to about 33 and 24 mV
+       of ammeter drop, code 11 at 35 mA sat saturated, code 00 at 12 mA ran
+       the sink in triode, and at code 11 and slow Newton found no point.
+     - serious
+     - The servo enters the feedback string at a tap chosen by the gain
+       code (55, 40 and 22 units of 80), and its input degeneration grows
+       with the code so that the lower corner stays put
+       (doc/notes/amrx_servo_tap_select.rst).
+     - own rows servo_range_low and servo_range_high (11 to 47 mV, every
+       code and corner), f_lower_gain_codes, gain_code_00 to gain_code_11,
+       ber_gain_code_11 and ber_gain_code_00; op_point_ac and
+       bandwidth_gain_codes at code 11 and slow
    * - E2
      - The slew-boost dead zone (94, 120 and 156 mV at slow, tt and fast in
        the model's fits) follows the bias current and rests on the
@@ -215,3 +233,83 @@ fix column of a later row gives none, the finding is open.
      - moderate
      - None yet: the crossings were not rerun on the present design.
      - signoff/pending rows crossing_f_lower and crossing_loops_ff_cold
+   * - F1
+     - At gain code 00 and 15 mA the gain is 38.02 dB at tt and 38.47 dB at
+       fast against 38 dB. The code-00 tap fell from 10.8 to 9.7 times the
+       drop and Rf2 grew from 4.75 to 6.25 kohm, so the sink's 33 uS adds
+       about 1.2 dB.
+     - serious
+     - None yet; three attempts are recorded in
+       doc/notes/amrx_servo_sink_low_tap.rst. A sink that stays below
+       5 uS at 0.1 V is needed.
+     - own row gain_code_00, listed in signoff/pending
+   * - F2
+     - The crossings ran before the change. At code 01 the tap at 11 mV
+       fell from 0.168 to 0.151 V, where the sink reaches 70 uS, which at
+       ff, -20 C with bcs passives could add about 2.3 dB to the gain.
+     - moderate
+     - None yet: rerun the crossings at all four codes.
+     - signoff/pending rows crossing_f_lower, crossing_bandwidth_stretch
+       and crossing_loops_ff_cold
+   * - F3
+     - Noise is judged at 25 mA only. The noise bench at tt and 85 C gave
+       25.6, 26.6 and 28.3 uVrms at 15, 25 and 35 mA, so slow, 85 C and
+       35 mA may come near 30 uVrms. The servo's output noise current into
+       the longer Rf2 is the cause, not the larger degeneration.
+     - moderate
+     - None yet: the noise row at 15 and 35 mA at slow and 85 C, and
+       degenerated output mirrors if it fails.
+     - row noise at 25 mA only; not run at 15 and 35 mA in CI
+   * - F4
+     - The sense loop's margin fell about 3 deg at every code (46.9 deg at
+       code 00 and fast), the tap node now sees 4.0 to 5.0 kohm of string
+       against 3.6 kohm, and the sense bench drives the tap from an ideal
+       current source.
+     - moderate
+     - None needed while the rows hold; code 10's figure is printed by
+       pm_sense_gain_codes.
+     - rows pm_sense_gain_codes and sense_pm_gain_codes, every code and
+       corner
+   * - F5
+     - The tap switch's on-resistance peaks at 3.3 kohm at ss, -20 C and
+       1.08 V, not below 0.3 kohm as the design note said. In series with
+       the servo's high-impedance output it adds no gain error, offset or
+       noise, but takes up to 0.15 V of the servo's headroom at codes 10
+       and 11.
+     - minor
+     - Note corrected; servo_range holds 52 mV at slow at every code.
+     - own rows servo_range_low and servo_range_high at slow
+   * - F6
+     - The larger degeneration raises the servo's offset from tail
+       mismatch, from about 0.16 to 0.32 mV sigma at code 01 and about
+       1.2 mV at code 11.
+     - minor
+     - None needed at code 01: the mismatch bench runs there.
+     - row ber_mismatch (code 01, 40 seeds); code 11 has no mismatch run
+   * - F7
+     - The trim pins have no default, and the sense amplifier and the servo
+       decode them separately with different thresholds, so a pin near
+       mid-rail can pick one code's tap and another code's degeneration,
+       moving the lower corner by about 1.6 times. A code change throws the
+       sense output like a load step.
+     - minor
+     - None yet: one decoder whose selects drive both blocks. The
+       datasheet says the pins must be tied and that a code change is
+       followed by a recovery.
+     - none
+   * - F8
+     - servo_range measures what it says, but its 5 mV band is not derived
+       from the slicer's trip distance, it checks DC only, and walking out
+       from 25 mA cannot find a second state reached from a cold start.
+     - moderate
+     - None yet.
+     - own rows servo_range_low and servo_range_high; ber_gain_code_00
+       and ber_gain_code_11 at tt
+   * - F9
+     - The architecture's description of the tap (three quarters up Rf,
+       0.17 to 0.72 V) and the datasheet's and README's tap text no longer
+       match the design.
+     - moderate
+     - README and datasheet rewritten with this change; the architecture
+       document is the specification's and is not edited here.
+     - README section 2.1, datasheet

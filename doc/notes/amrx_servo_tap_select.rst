@@ -39,9 +39,13 @@ corner.
 The string keeps its 80 units of 2u/1.65u rppd and its gain taps, and is
 split into Rf2 (25 units), RF1A (15), RF1B (18) and RF1C (16 units down to
 g00m). Each tap gate is a 10u/0.13u NMOS beside a 40u/0.13u PMOS. The NMOS
-carries the sink current at taps of 0.1 to 0.3 V, and the PMOS keeps the gate
-below 0.3 kohm up to 0.72 V at slow, where the NMOS has only 0.36 V of gate
-drive. The gate drops about 5 mV at 62 uA.
+carries the sink current at taps of 0.1 to 0.3 V, and the PMOS takes over
+toward the top of the range. Scratch runs of the gate alone put its
+small-signal resistance at 0.30 kohm peak at tt, 0.12 kohm at ff and 85 C,
+0.87 kohm at ss and 85 C and 3.3 kohm near 0.55 V at ss, -20 C and 1.08 V,
+where 60 to 90 uA drop about 0.15 V across it. The gate sits in series with
+the servo's high-impedance output and not in the string, so this costs the
+servo headroom at codes 10 and 11 but adds no gain error, offset or noise.
 
 The servo's input degeneration R1 is a chain of three rppd segments of
 0.5 um width: 1295 um for codes 00 and 01, 1587 um more for code 10, and
