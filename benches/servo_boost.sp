@@ -35,7 +35,8 @@ rsrc_n   src_n    bq_n  {rsource}
 * Integrator held at zero, so the linear path and the anti-windup stay put.
 * Each boost switch drives its integrator node through a 0 V probe; a
 * positive probe current is the boost at work (push into, pull out of).
-xservo   vdd 0 ib_servo vcm bq_p bq_n out a1 a2 push1 pull1 push2 pull2 amrx_servo_boost
+* Gain code 01 on the servo's trim pins, as in the chain benches.
+xservo   vdd 0 ib_servo vcm bq_p bq_n out 0 vdd a1 a2 push1 pull1 push2 pull2 amrx_servo_boost
 vint     a2 a1    0
 vpush1   push1 a2  0
 vpull1   a1 pull1  0

@@ -40,14 +40,15 @@ The blocks are listed in the following table.
    * - amrx_sense
      - PMOS-input folded-cascode amplifier with rppd feedback, gain 20 at
        the default code, Miller capacitance switched with the gain code,
-       servo tap three quarters up the feedback string
+       servo tap on the feedback string chosen by the gain code
    * - amrx_biquad
      - fully differential two-integrator Gm-C lowpass of source-degenerated
        transconductors on cap_cmim, one CMFB loop per integrator, f0 trim
        by switched capacitor segments; drawn in Magic and extracted
    * - amrx_servo
-     - Gm-C integrator on a floating 14.4 pF cap_cmim with a class-AB
-       output into the tap, slew boost beyond a dead zone and an anti-windup
+     - Gm-C integrator on a floating cap_cmim with a class-AB output into
+       the tap, input degeneration that grows with the gain code, slew boost
+       beyond a dead zone set by its own Vgs/R reference, and an anti-windup
        clamp; sets the 100 kHz lower corner
    * - amrx_slicer
      - cascoded preamplifier with a gain of about 10 ahead of a
@@ -60,7 +61,10 @@ The blocks are listed in the following table.
 ======
 
 The pins of amrx are given in the following table. The trim pins are static
-and are tied to vdd (1) or vss (0).
+and must be tied to vdd (1) or vss (0). They have no pull, and a pin left
+near mid-rail can select one code's servo tap and another code's servo
+degeneration. A change of gain code moves the servo's tap, so the chain then
+recovers as from a load step.
 
 .. list-table::
    :header-rows: 1
