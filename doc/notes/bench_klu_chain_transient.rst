@@ -7,14 +7,16 @@ Sparse and a 20 ns limit (slow, 1 us ramp) in 0.7 of the time. In the
 clean-clone CI run of commit 814938d the same setting stopped the deck at tt
 and a 1 us ramp on a too-small step at amm_p. Sparse at 100 ns passed there
 (settle_us 0.961 us against 0.959 us) but stopped the same way at slow and a
-100 us ramp, so the startup deck is back on Sparse at 20 ns.
+100 us ramp. The startup deck now runs KLU at a 20 ns limit, and all six of
+its points ran to the end in the clean-clone CI run of commit b8d7817, once
+the servo's bias had its start-up follower (doc/notes/amrx_servo_bias_startup.rst).
 
 The same option in the ber, step and carrier decks failed in a clean-clone CI
 run of commit 63ba495: ngspice reported a singular matrix in the transient's
 own operating point and stopped with no figure, where Sparse with its pivoting
 finds the point on the same netlist. KLU also stopped on the mismatch decks
 that start from a .nodeset. The chain transients are back on Sparse (commit
-3ececaf), and no bench uses KLU.
+3ececaf).
 
 The mismatch trip sweeps run at reltol 1e-3 after the point is found. The
 trips of seeds 1, 5, 13, 19, 21, 24, 29, 31 and 34 were unchanged against

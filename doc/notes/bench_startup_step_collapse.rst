@@ -32,9 +32,12 @@ reltol = 1e-3               passed at tt; at slow stopped at 22.6 us of
                             the 1 us ramp, and 7.97 us at 100 us
 ==========================  ===========================================
 
-The 1 Tohm shunts and the looser tolerance both move the slow corner's
-settling by microseconds, which says that the start-up at slow rests on very
-small currents until the abrupt switch. None of the settings is applied. The
-deck is back to Sparse at 20 ns and reltol 1e-4, and a point where the step
-collapses is a startup row with no figure, to be found by the cause of the
-late switch in the chain, not by solver settings.
+The 1 Tohm shunts and the looser tolerance both moved the slow corner's
+settling by microseconds, which said that the start-up at slow rested on
+very small currents until the abrupt switch. None of those settings was
+applied. The cause was the servo's bias, which had a zero-current state and
+left it only by leakage, so the chain's late jump came when the servo woke
+(doc/notes/amrx_servo_bias_startup.rst). With the servo's start-up follower
+the deck, at KLU and a 20 ns limit, ran to its end at all six points of the
+clean-clone CI run of commit b8d7817, with settle_us of 0.056, 0.668 and
+0.171 us at tt, slow and fast with the 1 us ramp and 0 with the 100 us ramp.

@@ -9,3 +9,7 @@ end with the step limit at 20 ns instead of 100 ns, and the base circuit
 passes with either. The deck now uses KLU with a 20 ns limit. It gave
 settle_us of 6.638 us at slow (6.639 us before the change), 0.183 us at fast
 and 0.96 us at tt with the 1 us ramp, and 0 with the 100 us ramp.
+
+The late swing of the integrator nodes was the servo's bias waking by
+leakage. It is gone with the servo's start-up follower
+(doc/notes/amrx_servo_bias_startup.rst), and the deck keeps KLU at 20 ns.

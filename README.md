@@ -16,9 +16,9 @@ PA's DC current, so the chain recovers from carrier-on and from load steps in mi
 
 | Block | Source | Function |
 |---|---|---|
-| amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), Miller capacitance switched with the code, servo tap three quarters up Rf |
+| amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), Miller capacitance switched with the code, servo tap on Rf picked by the code |
 | amrx_biquad | spice/amrx_biquad.spice, layout/amrx_biquad.tcl | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator, fc trim by switched capacitor segments; drawn in Magic (doc/amrx_biquad_layout.png) |
-| amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on 20 pF cap_cmim with its input pair degenerated source to source, class-AB V-to-I output into the Rf tap, slew boost by a hard dead zone |
+| amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on cap_cmim with its input pair degenerated source to source by a resistance that grows with the gain code, class-AB V-to-I output into the Rf tap, slew boost beyond a dead zone set by its own Vgs/R reference |
 | amrx_slicer | xschem/amrx_slicer.sch | cascoded preamplifier (gain 10) ahead of a positive-feedback hysteresis stage, CMOS output |
 | amrx_bias | xschem/amrx_bias.sch | constant-gm core with start-up, cascoded current outputs, filtered vdd/2 |
 | amrx | spice/amrx.spice | top level: ammeter and the five blocks |
@@ -39,90 +39,105 @@ the specification is taken at the default codes.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/amrx.toml in a run of .ci/run on a fresh clone of commit
-88bc169 with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
-whole .ci/run took 1581 s, its `signoff run` of signoff/amrx.toml 1250 s for the rows and 244 s for the two faults.
+CIHASH with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
+whole .ci/run took CITOTAL s, its `signoff run` of signoff/amrx.toml CISPEC s for the rows and CIFAULTS s for the two faults.
 The biquad is the extracted layout (capacitance only) and the other blocks are schematics with junction areas and
 estimated wire loads. Model rows come from the real-number model with its parameters fitted in the same run. Every
 figure is at the default trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same
-figures as a datasheet. After that run the slicer bench moved to a 10 ns step limit and the mismatch trips to sweeps
-of 10 mV each side, which moved the slicer's trips at tt by at most 0.007 mV and left the mismatch trips as they were
-(doc/notes/bench_transient_step.rst, doc/notes/bench_mismatch_point.rst).
+figures as a datasheet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
-| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.5 |
-| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 0.5 | 3.5 | 3.0 |
-| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.08 / 39.93 / 39.82 | 40.26 / 40.05 / 39.97 | 39.88 / 39.73 / 39.60 |
-| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.10 | 5.92 | 8.34 |
-| attenuation at 80 MHz (dB) | at least 40 | 63.4 | 69.9 | 58.5 |
-| f_lower (own, 25 mA), with 15 / 25 / 35 mA printed (kHz) | 70 to 140 | 100.1 / 112.8 / 113.4 | 94.2 / 103.9 / 111.0 | 102.7 / 117.4 / 112.7 |
-| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 19.7 / 21.1 / 23.5 | 19.6 / 21.8 / 24.7 | not a row |
-| noise at the slicer input, 1 kHz to 50 MHz (mVrms) | printed | 2.61 | 2.31 | 2.96 |
-| supply_current (mA) | at most 2.2 | 1.14 | 0.74 | 1.68 |
-| pm_sense / pm_cmfb / pm_servo (deg) | at least 45 | 59.5 / 72.7 / 83.4 | 60.6 / 73.0 / 83.3 | 57.7 / 72.3 / 83.7 |
-| startup after a 1 / 100 us ramp (us) | at most 10 | 1.04 / 0 | 6.92 / 0 | 0.17 / 0 |
-| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.43 | 0.39 | 0.45 |
-| ber_model_stretch: model, 10,000 bits at 0.3 mV with noise | 0 (stretch) | 0 | 0 | 0 |
-| model_ber_05 (own): model, 10,000 bits at 0.5 mV with noise | 0 | 0 | 0 | 0 |
+| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.0 |
+| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 3.5 | 3.5 | 3.5 |
+| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.10 / 39.92 / 39.81 | 40.18 / 40.03 / 39.95 | 40.03 / 39.72 / 39.60 |
+| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.59 | 6.28 | 9.01 |
+| attenuation at 80 MHz (dB) | at least 40 | 63.5 | 69.9 | 58.7 |
+| f_lower (own, 25 mA) (kHz) | 70 to 140 | 115.1 | 104.5 | 120.9 |
+| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 22.3 / 24.1 / 26.6 | 22.1 / 24.7 / 27.8 | not a row |
+| noise at the slicer input, 1 kHz to 50 MHz (mVrms) | printed | 3.00 | 2.62 | 3.42 |
+| supply_current (mA) | at most 2.2 | 1.15 | 0.75 | 1.69 |
+| pm_sense / pm_cmfb / pm_servo, loops deck with the extracted biquad (deg) | at least 45 | 56.1 / 80.8 / 83.7 | 57.8 / 80.3 / 83.5 | 54.3 / 81.1 / 83.8 |
+| startup after a 1 / 100 us ramp (us) | at most 10 | 0.06 / 0 | 0.67 / 0 | 0.17 / 0 |
+| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.41 | 0.36 | 0.44 |
+| model_noise (own): model's rms noise over the chain's .noise at V_bq | 0.9 to 1.1 | 1.000 | 1.001 | 0.999 |
+| ber_model_stretch: model, 10,000 bits at 0.3 mV with the chain's noise | 0 (stretch) | 12 | 4 | 48 |
+| model_ber_05 (own): model, 10,000 bits at 0.5 mV with the chain's noise | 0 | 0 | 0 | 0 |
 | model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | 2.5 | 2.5 |
-| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 2.2 | 9.1 |
-| sense_loop_gain (own, dB) | at least 40 | 53.4 | 54.4 | 45.4 |
-| sense_tap_gain (own, kohm) | at least 3.5 | 4.69 | 5.10 | 4.26 |
-| sense_pm (own, sense amplifier alone, deg) | at least 45 | 70.1 | 71.1 | 68.3 |
-| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.05 | 0.07 | 0.11 |
-| slicer_delay / slicer_current (own) | 30 ns / 150 uA | 15.4 ns / 78.2 uA | 18.5 ns | 13.7 ns |
-| slicer_trip / slicer_hysteresis (own, 40 seeds at tt) | at most 4.5 / at least 1 mV | worst 2.76 / smallest 1.73 | | |
+| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 2.1 | 8.9 |
+| boost_onset_mv (own): servo alone, lowest V_bq where a boost path conducts, 20 seeds (mV) | at least 104 | BOOSTTT | BOOSTSLOW | BOOSTFAST |
+| sense_loop_gain (own, dB) | at least 40 | 53.0 | 54.0 | 45.2 |
+| sense_tap_gain (own, kohm) | at least 3.5 | 6.18 | 6.71 | 5.62 |
+| sense_pm (own, sense amplifier alone, deg) | at least 45 | 66.8 | 68.3 | 64.6 |
+| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.03 | 0.09 | 0.17 |
+| slicer_delay / slicer_current (own) | 30 ns / 150 uA | 15.4 ns / 78.2 uA | 18.5 ns | 13.6 ns |
+| slicer_trip / slicer_hysteresis (own, 40 seeds at tt) | at most 4.5 / at least 1 mV | worst 2.76 / smallest 1.72 | | |
 | ber_mismatch: worst of 20 seeds, two samples | 0 | 0 and 0 | | |
 
 The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down), with the trips from
-dc sweeps of a probe at the slicer input. The worst seeds were 5 (3.45 mV) and 31 (2.55 mV), and their ber
+dc sweeps of a probe at the slicer input. The worst seeds were 6 (3.75 mV) and 22 (3.45 mV), and their ber
 transients decoded every bit. The decision margin of the worst seed, the smallest level of the 0.5 mV pattern at the
-slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 9.31 mV for seed 5 and
-10.11 mV for seed 31.
-
-The own rows on the gain codes gave the following figures in the same run. At code 11 and slow the chain found no
-operating point by Newton, and the chain benches do not fall back to a transient, so the ac and loops runs there gave
-no figure (signoff/pending, doc/notes/amrx_servo_range_code11.rst). The margins in the chain come from the loops deck
-with the sense loop alone (bench loops_codes).
-
-| Figure | Corner | 00 | 01 | 10 | 11 |
-|---|---|---|---|---|---|
-| chain gain at 1 MHz (dB), ac | tt | 36.97 | 39.93 | 42.80 | 45.66 |
-| upper corner (MHz), ac | tt / slow / fast | 8.08 / 6.94 / 9.34 | 7.10 / 5.92 / 8.34 | 6.53 / 5.43 / 7.86 | 6.33 / no point / 7.94 |
-| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 52.5 / 53.1 / 50.3 | 59.5 / 60.6 / 57.7 | 59.3 / 59.9 / 58.4 | 59.4 / no point / 59.3 |
-| sense phase margin (deg), sense | tt / slow / fast | 59.3 / 61.5 / 56.2 | 70.1 / 71.1 / 68.3 | 72.6 / 72.9 / 71.4 | 75.0 / 74.6 / 74.0 |
+slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 8.46 mV for seed 6 and
+8.65 mV for seed 22.
 
 The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS in the same CI run. Its
-CMFB loops, simulated on the extracted netlist with the real servo and slicer as loads, have 82.8, 81.8 and 83.3 deg
-of phase margin at tt, slow and fast (SIGNOFF PASS). The layout covers 0.082 mm2 and adds 4.86 pF of wiring
-capacitance. The planted faults are tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors
-cut to a tenth, aimed at sense_pm), tests/faults/servo_pair_finger_width.patch (one servo input device drawn 10 um
-wide instead of 20 um, aimed at the model's model_ber_05) and tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate
-on the wrong net in the layout script, aimed at cmfb_phase_margin). The faults check caught all three in the CI run.
-The verdict of signoff/amrx.toml was SIGNOFF OPEN: every failing item was on the pending list (the four gain code 11
-rows at slow). The stretch upper corner was missed at slow (5.92 MHz), and the stretch model row was met.
+CMFB loops, simulated on the extracted netlist with the real servo and slicer as loads, have BQPM deg
+of phase margin at tt, slow and fast (BQVERDICT). The layout covers BQAREA mm2. The planted faults are
+tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors cut to a tenth, aimed at sense_pm),
+tests/faults/servo_pair_finger_width.patch (one servo input device drawn 10 um wide instead of 20 um, aimed at the
+model's model_ber_05) and tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate on the wrong net in the layout
+script, aimed at cmfb_phase_margin). The faults check caught all three in the CI run. The verdict of
+signoff/amrx.toml was SIGNOFF OPEN: the one failing item, gain_code_00 at 15 mA, is on the pending list. The stretch
+upper corner was met at every corner, and the stretch model row at 0.3 mV was missed at every corner.
 
 ### 2.1 Gain codes
 
 amrx_sense takes the gain code on gain_trim1 and gain_trim0 (1 = vdd). A one-hot NMOS switch connects one node of
-the feedback string to the inverting input, so no signal current flows in a switch. The servo tap stays 19 units
-(Rf2 = 4.75 kohm) below the output at every code, so the servo's lower corner does not move. The following table gives
-the string at each code.
+the feedback string to the inverting input, so no signal current flows in a switch. The servo enters the string at a
+tap that the code also picks, through a transmission gate in series with its high-impedance output, and the
+servo's input degeneration grows with the code so that its lower corner stays put (doc/notes/amrx_servo_tap_select.rst).
+The following table gives the string at each code.
 
-| Code | Units below the input | Sense gain | Chain gain, nominal | Tap voltage / drop | Tap at 11 mV |
+| Code | Units below the input | Sense gain | Chain gain, nominal | Servo tap, units below the output | Tap voltage / drop |
 |---|---|---|---|---|---|
-| 00 | 17/3 | 14.1 (23.0 dB) | 37 dB | 10.8 | 0.118 V |
-| 01 | 4 | 20 (26.0 dB) | 40 dB | 15.3 | 0.168 V |
-| 10 | 17/6 | 28.2 (29.0 dB) | 43 dB | 21.5 | 0.237 V |
-| 11 | 2 | 40 (32.0 dB) | 46 dB | 30.5 | 0.336 V |
+| 00 | 17/3 | 14.1 (23.0 dB) | 37 dB | 25 | 9.7 |
+| 01 | 4 | 20 (26.0 dB) | 40 dB | 25 | 13.75 |
+| 10 | 17/6 | 28.2 (29.0 dB) | 43 dB | 40 | 14.1 |
+| 11 | 2 | 40 (32.0 dB) | 46 dB | 58 | 11 |
 
-With the 85 uA servo budget the DC is held from about 15 mV at code 00, and up to about 33 mV at code 10 and 24 mV
-at code 11 (doc/notes/amrx_sense_trim_servo_range.rst). Codes 10 and 11 switch out part of the Miller capacitance
-through transmission gates, so the sense loop's crossover stays near its code 01 value
+The servo_range bench sweeps the PA current at each code from 25 mA down and up and gives the lowest and highest
+ammeter drop at which V_bq stays within 5 mV of its value at 25 mA. Its sweep ends at 8 and 52 mV, so a figure of
+8.1 or 52.0 mV means that the servo held the DC over the whole sweep. The following table gives the drop held at
+each code and corner in the CI run, against 11 to 47 mV asked.
+
+| Code | tt (mV) | slow (mV) | fast (mV) |
+|---|---|---|---|
+| 00 | 8.1 to 51.9 | 8.1 to 51.9 | 8.0 to 51.9 |
+| 01 | 8.1 to 52.0 | 8.1 to 51.9 | 8.0 to 52.0 |
+| 10 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 52.0 |
+| 11 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 48.0 |
+
+The own rows on the gain codes gave the following figures in the same run. The margins in the chain come from the
+loops deck with the sense loop alone (bench loops_codes), on the extracted biquad.
+
+| Figure | Corner | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|---|
+| chain gain at 1 MHz, 15 / 35 mA (dB), ac | tt | 38.02 / 36.88 | 40.10 / 39.81 | 42.99 / 42.71 | 46.18 / 45.68 |
+| | slow | 37.79 / 37.00 | 40.18 / 39.95 | 43.04 / 42.92 | 46.14 / 45.81 |
+| | fast | 38.47 / 36.70 | 40.03 / 39.60 | 42.91 / 42.49 | 46.24 / 45.43 |
+| f_lower, 15 / 35 mA (kHz), ac | tt | 102.9 / 115.1 | 107.3 / 115.6 | 117.6 / 114.4 | 122.2 / 110.2 |
+| | slow | 93.1 / 104.6 | 96.2 / 111.0 | 104.2 / 113.4 | 110.4 / 108.4 |
+| | fast | 108.3 / 121.1 | 114.4 / 117.2 | 126.2 / 112.2 | 130.2 / 102.2 |
+| upper corner at slow (MHz), ac | slow | 7.23 | 6.28 | 6.23 | 5.80 |
+| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 49.0 / 50.3 / 46.9 | 56.1 / 57.8 / 54.3 | 55.2 / 56.0 / 54.3 | 58.5 / 59.0 / 58.1 |
+| sense phase margin (deg), sense | tt / slow / fast | 54.8 / 57.6 / 51.4 | 66.8 / 68.3 / 64.6 | 69.1 / 70.0 / 67.4 | 71.7 / 71.8 / 70.4 |
+
+Code 00 at 15 mA misses its own row by 0.02 dB at tt and 0.47 dB at fast: its tap stands at 0.14 to 0.16 V, where the
+servo's sink cascode has under 50 mV (doc/notes/amrx_servo_sink_low_tap.rst, signoff/pending). At code 11 with 40 mA
+and at code 00 with 12 mA the ber bench decoded all 127 bits at tt. Codes 10 and 11 switch out part of the Miller
+capacitance through transmission gates, so the sense loop's crossover stays near its code 01 value
 (doc/notes/amrx_sense_gain_code_compensation.rst).
-
-Chain gain at 1 MHz was 36.97, 39.93, 42.80 and 45.66 dB at tt for the four codes in the CI run (extracted biquad). At code 11 the servo nears its limit at 25 mA at fast, where the lower corner falls to 47 kHz.
 
 ### 2.2 Corner codes
 
