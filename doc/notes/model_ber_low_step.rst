@@ -49,3 +49,12 @@ through the sense amplifier's and biquad's gain of 90 is 0.79 uV/rtHz of
 the 1.17 uV/rtHz at V_bq, 45 % of the power, so the biquad's and the servo's own noise would have to fall as
 well. None of these is applied, and the row stays printed as missed with
 its figure.
+
+The servo's tap chosen by the gain code lengthened Rf2 from 4.75 to
+6.25 kohm at code 01, and the servo's output noise current now reaches the
+sense output through more resistance. In the clean-clone CI run of commit
+b8d7817 the chain's noise at the slicer input is 3.00, 2.62 and 3.42 mVrms
+at tt, slow and fast (2.63, 2.32 and 2.98 mVrms before), and the model makes
+12, 4 and 48 errors at 0.3 mV and none at 0.5 mV. The trades above were not
+rerun on these figures. Degenerating the servo's output mirrors, which
+lowers its output noise current, comes before the trades above.
