@@ -39,8 +39,8 @@ the specification is taken at the default codes.
 ## 2 Results
 
 The figures below come from the `signoff run` of signoff/amrx.toml in a run of .ci/run on a fresh clone of commit
-CIHASH with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
-whole .ci/run took CITOTAL s, its `signoff run` of signoff/amrx.toml CISPEC s for the rows and CIFAULTS s for the two faults.
+3c0f413 with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
+whole .ci/run took 1124 s, its `signoff run` of signoff/amrx.toml 875 s for the rows and 173 s for the two faults.
 The biquad is the extracted layout (capacitance only) and the other blocks are schematics with junction areas and
 estimated wire loads. Model rows come from the real-number model with its parameters fitted in the same run. Every
 figure is at the default trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same
@@ -66,7 +66,7 @@ figures as a datasheet.
 | model_ber_05 (own): model, 10,000 bits at 0.5 mV with the chain's noise | 0 | 0 | 0 | 0 |
 | model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | 2.5 | 2.5 |
 | tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 2.1 | 8.9 |
-| boost_onset_mv (own): servo alone, lowest V_bq where a boost path conducts, 20 seeds (mV) | at least 104 | BOOSTTT | BOOSTSLOW | BOOSTFAST |
+| boost_onset_mv (own): servo alone, lowest V_bq where a boost path conducts, 20 seeds (mV) | at least 104 | 140.6 | 151.6 | 143.9 |
 | sense_loop_gain (own, dB) | at least 40 | 53.0 | 54.0 | 45.2 |
 | sense_tap_gain (own, kohm) | at least 3.5 | 6.18 | 6.71 | 5.62 |
 | sense_pm (own, sense amplifier alone, deg) | at least 45 | 66.8 | 68.3 | 64.6 |
@@ -75,6 +75,10 @@ figures as a datasheet.
 | slicer_trip / slicer_hysteresis (own, 40 seeds at tt) | at most 4.5 / at least 1 mV | worst 2.76 / smallest 1.72 | | |
 | ber_mismatch: worst of 20 seeds, two samples | 0 | 0 and 0 | | |
 
+In the CI run the servo bench ran its 20 mismatch seeds at tt only. The boost_onset_mv row runs them at every corner
+from commit 2e0b11d, and `signoff sim signoff/amrx.toml servo` on that commit gave the slow and fast figures of the table
+(60 runs, worst seed 5 at every corner; servo and bias schematics).
+
 The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down), with the trips from
 dc sweeps of a probe at the slicer input. The worst seeds were 6 (3.75 mV) and 22 (3.45 mV), and their ber
 transients decoded every bit. The decision margin of the worst seed, the smallest level of the 0.5 mV pattern at the
@@ -82,8 +86,8 @@ slicer input over the decoder's sampling instants less its trip distance (margin
 8.65 mV for seed 22.
 
 The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS in the same CI run. Its
-CMFB loops, simulated on the extracted netlist with the real servo and slicer as loads, have BQPM deg
-of phase margin at tt, slow and fast (BQVERDICT). The layout covers BQAREA mm2. The planted faults are
+CMFB loops, simulated on the extracted netlist with the real servo and slicer as loads, have 82.6, 81.8 and 83.2 deg
+of phase margin at tt, slow and fast (SIGNOFF PASS). The layout covers 0.091 mm2 (CELL.area_um2 91065) and adds 4.63 pF of wiring capacitance. The planted faults are
 tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors cut to a tenth, aimed at sense_pm),
 tests/faults/servo_pair_finger_width.patch (one servo input device drawn 10 um wide instead of 20 um, aimed at the
 model's model_ber_05) and tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate on the wrong net in the layout
@@ -163,14 +167,13 @@ tt and code 01, with ties going to code 01. f0 is the frequency at which the biq
 90 degrees more than at 1 kHz. The biquad is simulated alone, driven from vcm through 0.5 kohm of rppd (the sense
 amplifier's output resistance), with the servo and slicer inputs as its load. The target is simulated again in every
 run, from a copy of the corner's header with the typical models, temperature and supply. The following figures come
-from the CI run (extracted biquad); `signoff sim signoff/amrx.toml tune --corner tt,slow,fast` on commit ac35dca gave
-the same.
+from the CI run (extracted biquad).
 
 | Corner | f0, code 00 / 01 / 10 / 11 (MHz) | Target (MHz) | Code | f0 error |
 |---|---|---|---|---|
-| tt | 5.692 / 6.177 / 6.735 / 7.116 | 6.177 | 01 | 0 % |
-| slow | 4.759 / 5.193 / 5.692 / 6.040 | 6.177 | 11 | -2.2 % |
-| fast | 6.739 / 7.266 / 7.875 / 8.280 | 6.177 | 00 | +9.1 % |
+| tt | 5.696 / 6.167 / 6.713 / 7.081 | 6.167 | 01 | 0 % |
+| slow | 4.784 / 5.210 / 5.701 / 6.040 | 6.167 | 11 | -2.1 % |
+| fast | 6.713 / 7.224 / 7.815 / 8.205 | 6.167 | 00 | +8.9 % |
 
 The project's row tuned_f0 holds the error within 10 % at every corner.
 
