@@ -7,35 +7,18 @@ highest ammeter drop reached from the reference point, the first point of both
 sweeps, before V_bq leaves a 5 mV band around its value there. Each record holds
 the swept PA current, the ammeter drop and V_bq in volts, a point a line."""
 
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from records import RecordError, read_columns  # noqa: E402
 
 BAND_V = 5e-3
 REFERENCE_AGREEMENT_V = 1e-3
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path):
-    points = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 3:
-                    raise RecordError(f"{path}:{number}: expected current, drop and V_bq")
-                try:
-                    points.append((float(fields[1]), float(fields[2])))
-                except ValueError:
-                    raise RecordError(f"{path}:{number}: unparsed number") from None
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if len(points) < 2:
-        raise RecordError(f"{path}: fewer than two points")
-    return points
+    return [(drop, v_bq) for _, drop, v_bq in read_columns(path, 3, "current, drop and V_bq")]
 
 
 def held_end(points, reference):

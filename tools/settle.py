@@ -6,35 +6,18 @@
 of the ramp until the current stays within 2 % of its final value, 0 where it
 already does, and 1000 where the final current is below half its nominal."""
 
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from records import RecordError, read_columns  # noqa: E402
 
 BAND = 0.02
 DEAD_SCORE_US = 1000.0
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path):
-    points = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 2:
-                    raise RecordError(f"{path}:{number}: expected time and value")
-                try:
-                    points.append((float(fields[0]), float(fields[1])))
-                except ValueError:
-                    raise RecordError(f"{path}:{number}: unparsed number") from None
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if len(points) < 2:
-        raise RecordError(f"{path}: fewer than two points")
-    return points
+    return read_columns(path, 2, "time and value")
 
 
 def settle_us(points, ramp_end_s, nominal):
