@@ -13,33 +13,16 @@ lf_gain_NAME_db are printed, the worse loop where a name repeats."""
 
 import cmath
 import math
+import os
 import sys
 
-
-class RecordError(Exception):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from records import RecordError, read_columns  # noqa: E402
 
 
 def read_record(path, values):
-    points = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 3 * values:
-                    raise RecordError(f"{path}:{number}: expected {values} complex value(s) a line")
-                try:
-                    numbers = [float(field) for field in fields]
-                except ValueError:
-                    raise RecordError(f"{path}:{number}: unparsed number") from None
-                points.append((numbers[0], [complex(numbers[3 * k + 1], numbers[3 * k + 2])
-                                            for k in range(values)]))
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    if len(points) < 2:
-        raise RecordError(f"{path}: fewer than two points")
+    rows = read_columns(path, 3 * values, f"{values} complex value(s) a line")
+    points = [(row[0], [complex(row[3 * k + 1], row[3 * k + 2]) for k in range(values)]) for row in rows]
     if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise RecordError(f"{path}: frequencies do not rise")
     return points
