@@ -30,6 +30,29 @@ def figures(text, names):
     return found
 
 
+def supplied():
+    """The corner's header and the cells netlist that signoff hands a command
+    bench."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells = handle.read()
+    return header, cells
+
+
+def servo_with_integrator(cells):
+    """Ports and body of amrx_servo, checked to hold its integrator nodes a1
+    and a2, which a bench brings out as ports."""
+    match = re.search(r"(?ms)^\.subckt amrx_servo (.*?)$(.*?)^\.ends\b[^\n]*", cells)
+    if not match:
+        raise BenchError("no amrx_servo in the netlist")
+    body = match.group(2)
+    for node in ("a1", "a2"):
+        if not re.search(rf"(?m)^\S+(\s+\S+)*\s+{node}(\s|$)", body):
+            raise BenchError(f"amrx_servo has no node {node}")
+    return match.group(1), body
+
+
 def run_in(folder, files):
     """Writes files (name: text, run.sp among them) into folder and runs
     ngspice there. A failed run, an error line or an operating point from the

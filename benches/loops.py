@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from deck import BenchError, figures, run_in  # noqa: E402
+from deck import BenchError, figures, run_in, supplied  # noqa: E402
 
 DECK = "benches/loops.sp"
 OPENER = "tools/open_cmfb.sed"
@@ -70,10 +70,7 @@ def loop_names(all_loops):
 
 def main():
     directory = os.environ["SIGNOFF_DIR"]
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        cells = handle.read()
+    header, cells = supplied()
     with open(os.path.join(ROOT, DECK)) as handle:
         deck = with_parameters(handle.read().replace("$ROOT", ROOT), os.environ)
 

@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from deck import BenchError, figures, run_in  # noqa: E402
+from deck import BenchError, figures, run_in, supplied  # noqa: E402
 
 SEEDS_PER_SAMPLE = 20
 LEAD_NS = 3000.0
@@ -150,10 +150,7 @@ def main():
     directory = os.environ["SIGNOFF_DIR"]
     sample_seed = int(os.environ["SIGNOFF_SEED"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        cells = handle.read()
+    header, cells = supplied()
 
     # each seed's op starts from the seed before, so the points come one by one
     v_bq = {}

@@ -12,7 +12,10 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
+from deck import BenchError, servo_with_integrator, supplied  # noqa: E402
+from mismatch import reseeded  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "sim", "amrx_model.vvp")
 RUNS_AT_ONCE = 4  # decks and model runs at once; the fault run has the machine nearly to itself
@@ -34,10 +37,6 @@ QUIET_SEED = 7
 FAILURE = re.compile(r"error|aborted|Transient op", re.IGNORECASE)
 
 
-class BenchError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -45,14 +44,8 @@ class BenchError(Exception):
 def servo_open(cells):
     """amrx_servo with its integrator nodes a1 and a2 brought out as ports,
     so a bench can hold the integrator voltage."""
-    match = re.search(r"(?ms)^\.subckt amrx_servo (.*?)$(.*?)^\.ends\b[^\n]*", cells)
-    if not match:
-        raise BenchError("no amrx_servo in the netlist")
-    body = match.group(2)
-    for node in ("a1", "a2"):
-        if not re.search(rf"(?m)^\S+(\s+\S+)*\s+{node}(\s|$)", body):
-            raise BenchError(f"amrx_servo has no node {node}")
-    return f".subckt amrx_servo_open {match.group(1)} a1 a2{body}.ends amrx_servo_open\n"
+    ports, body = servo_with_integrator(cells)
+    return f".subckt amrx_servo_open {ports} a1 a2{body}.ends amrx_servo_open\n"
 
 
 # chain nodes that the block decks hold under other names as well
@@ -136,10 +129,7 @@ def mismatch_header(header, seed):
     text = re.sub(r"(?m)^(\.lib[ \t]+(\S+)[ \t]+)(\S+?)[ \t]*$", swap, header)
     if not any(section.startswith("mos_") for section in swapped):
         raise BenchError("the header holds no MOS section with a mismatch twin")
-    text, count = re.subn(r"(?m)^(\.option\b.*?\bseed=)\d+", lambda m: f"{m.group(1)}{seed}", text)
-    if count != 1:
-        raise BenchError(f"header has {count} seed lines, expected one")
-    return text
+    return reseeded(text, seed)
 
 
 def in_parallel(*jobs):
@@ -325,10 +315,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        cells = handle.read()
+    header, cells = supplied()
     decks = Decks(directory, header, cells)
 
     params, chain_db, chain_noise = fit_blocks(decks, temp_c, vdd)

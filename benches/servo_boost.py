@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
-from deck import BenchError, run_in  # noqa: E402
+from deck import BenchError, run_in, servo_with_integrator, supplied  # noqa: E402
 from mismatch import nodeset  # noqa: E402
 import fit  # noqa: E402
 
@@ -31,19 +31,13 @@ IDLE_SHARE = 0.01
 def probed_servo(cells):
     """amrx_servo with its integrator nodes and the drains of its four boost
     switches brought out as ports."""
-    match = re.search(r"(?ms)^\.subckt amrx_servo (.*?)$(.*?)^\.ends\b[^\n]*", cells)
-    if not match:
-        raise BenchError("no amrx_servo in the netlist")
-    body = match.group(2)
-    for node in ("a1", "a2"):
-        if not re.search(rf"(?m)^\S+(\s+\S+)*\s+{node}(\s|$)", body):
-            raise BenchError(f"amrx_servo has no node {node}")
+    servo_ports, body = servo_with_integrator(cells)
     for name, (port, node) in SWITCHES.items():
         body, count = re.subn(rf"(?m)^({name}) {node} ", rf"\1 {port} ", body)
         if count != 1:
             raise BenchError(f"amrx_servo has no switch {name} with its drain on {node}")
     ports = " ".join(port for port, _ in SWITCHES.values())
-    return f".subckt amrx_servo_boost {match.group(1)} a1 a2 {ports}{body}.ends amrx_servo_boost\n"
+    return f".subckt amrx_servo_boost {servo_ports} a1 a2 {ports}{body}.ends amrx_servo_boost\n"
 
 
 def path_current(record, port, path):
@@ -66,10 +60,7 @@ def side_onsets(record, side, path):
 
 def main():
     directory = os.environ["SIGNOFF_DIR"]
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        cells = handle.read()
+    header, cells = supplied()
     with open(os.path.join(ROOT, DECK)) as handle:
         deck = handle.read()
 

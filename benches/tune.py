@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from deck import BenchError, figures, run_in  # noqa: E402
+from deck import BenchError, figures, run_in, supplied  # noqa: E402
 
 CODES = (0, 1, 2, 3)
 DEFAULT_CODE = 1
@@ -107,10 +107,7 @@ def main():
         raise BenchError("usage: tune.py LIMITS_TOML")
     corner = typical_corner(sys.argv[1])
     directory = os.environ["SIGNOFF_DIR"]
-    with open(os.environ["SIGNOFF_HEADER"]) as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        cells = handle.read()
+    header, cells = supplied()
 
     # the target is simulated afresh at every corner, at tt and the default code
     runs = {"typical": (typical_header(header, corner), DEFAULT_CODE)}
