@@ -82,7 +82,7 @@ $(MODEL): $(wildcard model/*.sv) rtl/prbs7.sv rtl/miller_encoder.sv rtl/miller_c
 # ----------------------------------------------------------------------------
 
 # magic reads no console input here, so a script error ends the run
-$(LAYOUT): layout/amrx_biquad.tcl layout/extblock.py | build/layout
+$(LAYOUT): layout/amrx_biquad.tcl layout/draw.tcl layout/extblock.py | build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amrx_biquad.tcl \
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
