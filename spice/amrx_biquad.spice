@@ -94,21 +94,21 @@ XS2p3  b2p3 en3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XS2n3  b2n3 en3  vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * bottom-plate ties, on while their segment is off
-* A segment whose switch is off keeps its bottom plate at its own top plate,
-* so the plate has a DC level and the segment drops out. A tie to vss would
-* leave the segment in circuit. 0.5u/0.13u: the tie only sets DC, and its
-* junction is the least load that the kit draws with contacts.
-XT1p1  b1p1 en1  v1p  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT1n1  b1n1 en1  v1n  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT1p2  b1p2 en2  v1p  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT1n2  b1n2 en2  v1n  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT1p3  b1p3 en3  v1p  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT1n3  b1n3 en3  v1n  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT2p1  b2p1 en1  outp vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT2n1  b2n1 en1  outn vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT2p2  b2p2 en2  outp vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT2n2  b2n2 en2  outn vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT2p3  b2p3 en3  outp vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XT2n3  b2n3 en3  outn vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* An off segment's bottom plate is held at its own top plate, so it has a DC
+* level and the segment drops out; a tie to vss would leave it in circuit.
+* 2u/0.13u like the switches: the tie only sets DC, and the width leaves room
+* for separate drain and source straps.
+XT1p1  b1p1 en1  v1p  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT1n1  b1n1 en1  v1n  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT1p2  b1p2 en2  v1p  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT1n2  b1n2 en2  v1n  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT1p3  b1p3 en3  v1p  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT1n3  b1n3 en3  v1n  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT2p1  b2p1 en1  outp vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT2n1  b2n1 en1  outn vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT2p2  b2p2 en2  outp vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT2n2  b2n2 en2  outn vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT2p3  b2p3 en3  outp vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XT2n3  b2n3 en3  outn vdd  sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 .ends amrx_biquad
