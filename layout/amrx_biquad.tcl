@@ -42,6 +42,9 @@ set edge_nets {vdd vss en1 en2 en3}
 # nets whose every track reaches every riser of the net
 set spread_nets {vdd vss en1 en2 en3}
 
+# integrator nodes, whose tracks keep their neighbours at a distance
+set integrator_nets {v1p v1n outp outn}
+
 set ports {vdd vss ib vcm inp inn outp outn fc_trim1 fc_trim0}
 
 array set risers {}
@@ -262,9 +265,10 @@ proc res {name w l left right x} {
 }
 
 # tracks over the row: nets packed into metal5 slots, p and n nets kept at
-# least three slots apart where they run side by side
+# least four slots apart where they run side by side, and an integrator
+# node's track with a free slot on each side
 proc row_end {} {
-    global drops row_base row_top row_count risers riser_taps spread_nets
+    global drops row_base row_top row_count risers riser_taps spread_nets integrator_nets
 
     set nets {}
     foreach net [array names drops] {
@@ -313,21 +317,23 @@ proc row_end {} {
     set used 0
     foreach entry $ordered {
         lassign $entry net sign span x1 x2 taps
+        set keep [expr {[lsearch -exact $integrator_nets $net] >= 0}]
         for {set slot 0} {1} {incr slot} {
             set free 1
             for {set near [expr {$slot - 3}]} {$near <= $slot + 3} {incr near} {
                 if {![info exists slots($near)]} { continue }
                 foreach other $slots($near) {
-                    lassign $other other_sign o1 o2
+                    lassign $other other_sign o1 o2 other_keep
                     set overlap [expr {$x1 < $o2 + 1.0 && $o1 < $x2 + 1.0}]
                     if {!$overlap} { continue }
                     if {$near == $slot} { set free 0 }
                     if {$sign != 0 && $other_sign == -$sign} { set free 0 }
+                    if {abs($near - $slot) == 1 && ($keep || $other_keep)} { set free 0 }
                 }
             }
             if {$free} { break }
         }
-        lappend slots($slot) [list $sign $x1 $x2]
+        lappend slots($slot) [list $sign $x1 $x2 $keep]
         if {$slot + 1 > $used} { set used [expr {$slot + 1}] }
 
         set y [expr {$row_base + 0.5 + $slot * 0.8}]
@@ -337,6 +343,7 @@ proc row_end {} {
             via via4 $x $y 0.2 0.2
         }
         hwire metal5 [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $y
+        puts [format "TRACK %s %.2f %.2f %.2f %d" $net $x1 $x2 $y $slot]
         foreach x $taps {
             via via4 $x $y 0.2 0.2
             lappend riser_taps([key $net $x]) $y
@@ -370,13 +377,14 @@ set x_rows [expr {$axis - $bus_inner + 0.4}]
 # Transconductors, two a row
 # ----------------------------------------------------------------------------
 
-# Each unit: tails outside, loads next, and the input pair in the middle as
-# dummy, M1, M2 (two fingers), M1, dummy, so the pair is common-centroid.
-# The right unit of a row is the mirror image of the left one.
+# Each unit: tails at the outer end, the input pair as dummy, M1, M2 (two
+# fingers), M1, dummy, so the pair is common-centroid, and the loads at the
+# inner end, next to the integrator risers. The right unit of a row is the
+# mirror image of the left one.
 proc gm_unit {name inp inn outp outn cmc mirror} {
     global cursor
     set start $cursor
-    set parts {m3 m5 d1 a1 bb a2 d2 m6 m4}
+    set parts {m3 m4 d1 a1 bb a2 d2 m5 m6}
     if {$mirror} { set parts [lreverse $parts] }
     foreach part $parts {
         switch $part {
