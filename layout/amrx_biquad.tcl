@@ -99,8 +99,10 @@ proc mos_place {name type w l nf x_left y_base} {
 
     set short [expr {$l < 0.5}]
     box 0 0 0 0
+    # the stripes' metal2 covers the middle 40 %, enough for the straps' vias
     magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 1 \
-        topc 1 botc 1 conn_gates 1 viagate [expr {$short ? 100 : 0}]
+        topc 1 botc 1 conn_gates 1 viagate [expr {$short ? 100 : 0}] \
+        viasrc [expr {$short ? 100 : 40}] viadrn [expr {$short ? 100 : 40}]
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set half_x [expr {($x2 - $x1) / 2.0}]
@@ -111,8 +113,9 @@ proc mos_place {name type w l nf x_left y_base} {
     set ring_right [expr {$cx + $ring_x + 0.08}]
     set x_bulk [expr {$ring_right + 0.3}]
     set y_bulk [expr {$y_base + 0.25}]
-    set y_drain [expr {$cy + $w / 4.0}]
-    set y_source [expr {$cy - $w / 4.0}]
+    set offset [expr {$short ? $w / 4.0 : $w / 8.0}]
+    set y_drain [expr {$cy + $offset}]
+    set y_source [expr {$cy - $offset}]
     set y_gate [expr {$cy + $w / 2.0 + 0.22}]
     set first [expr {$cx - $nf / 2.0 * $pitch}]
 
@@ -328,7 +331,7 @@ proc row_end {} {
                     if {!$overlap} { continue }
                     if {$near == $slot} { set free 0 }
                     if {$sign != 0 && $other_sign == -$sign} { set free 0 }
-                    if {abs($near - $slot) == 1 && ($keep || $other_keep)} { set free 0 }
+                    if {abs($near - $slot) <= 2 && ($keep || $other_keep)} { set free 0 }
                 }
             }
             if {$free} { break }
@@ -377,15 +380,19 @@ set x_rows [expr {$axis - $bus_inner + 0.4}]
 # Transconductors, two a row
 # ----------------------------------------------------------------------------
 
-# Each unit: tails at the outer end, the input pair as dummy, M1, M2 (two
-# fingers), M1, dummy, so the pair is common-centroid, and the loads at the
-# inner end, next to the integrator risers. The right unit of a row is the
-# mirror image of the left one.
+# Each unit: tails at the outer end, the input pair in the middle with a
+# dummy at each side, and the loads at the inner end, next to the integrator
+# risers. The pair is common-centroid: M1, M2, M1 in the left unit of a row
+# and M2, M1, M2 in the right one, the middle device with its drain on the
+# inner stripe, so each side's output sees the same stripes in every row.
 proc gm_unit {name inp inn outp outn cmc mirror} {
     global cursor
     set start $cursor
-    set parts {m3 m4 d1 a1 bb a2 d2 m5 m6}
-    if {$mirror} { set parts [lreverse $parts] }
+    if {$mirror} {
+        set parts {m6 m5 d2 b2 aa b1 d1 m4 m3}
+    } else {
+        set parts {m3 m4 d1 a1 bb a2 d2 m5 m6}
+    }
     foreach part $parts {
         switch $part {
             m3 { mos ${name}_m3 sg13_lv_nmos 8 2 4 ${name}_s1 ib vss }
@@ -396,7 +403,10 @@ proc gm_unit {name inp inn outp outn cmc mirror} {
             d2 { mos ${name}_d2 sg13_lv_nmos 10 1 1 vss vss vss }
             a1 { mos ${name}_m1a sg13_lv_nmos 10 1 1 $outn $inp ${name}_s1 }
             a2 { mos ${name}_m1b sg13_lv_nmos 10 1 1 $outn $inp ${name}_s1 }
-            bb { mos ${name}_m2 sg13_lv_nmos 10 1 2 $outp $inn ${name}_s2 }
+            aa { mos ${name}_m1 sg13_lv_nmos 10 1 2 ${name}_s1 $inp $outn }
+            b1 { mos ${name}_m2a sg13_lv_nmos 10 1 1 $outp $inn ${name}_s2 }
+            b2 { mos ${name}_m2b sg13_lv_nmos 10 1 1 $outp $inn ${name}_s2 }
+            bb { mos ${name}_m2 sg13_lv_nmos 10 1 2 ${name}_s2 $inn $outp }
         }
     }
     set middle [expr {($start + $cursor) / 2.0}]
@@ -441,20 +451,20 @@ foreach {l_name l_inp l_inn l_outp l_outn l_cmc r_name r_inp r_inn r_outp r_outn
 # ----------------------------------------------------------------------------
 
 # one CMFB a row, its n-side sense half left of the axis and its p-side half
-# right of it
+# right of it, the sense devices next to the integrator risers
 proc cmfb_left {name inn cmc} {
     mos ${name}_m0  sg13_lv_nmos 8 2 1 ib ib vss
     mos ${name}_m7  sg13_lv_nmos 8 2 2 ${name}_sb1 ib vss
     mos ${name}_m8  sg13_lv_nmos 8 2 2 ${name}_sb2 ib vss
-    mos ${name}_m5  sg13_lv_nmos 8 1 2 ${name}_x $inn ${name}_sb1
     mos ${name}_m6  sg13_lv_nmos 8 1 2 $cmc vcm ${name}_sb2
     mos ${name}_m10 sg13_lv_pmos 4 1 1 ${name}_x ${name}_x vdd
+    mos ${name}_m5  sg13_lv_nmos 8 1 2 ${name}_x $inn ${name}_sb1
 }
 
 proc cmfb_right {name inp cmc} {
+    mos ${name}_m1  sg13_lv_nmos 8 1 2 ${name}_x $inp ${name}_sa1
     mos ${name}_m9  sg13_lv_pmos 4 1 1 $cmc $cmc vdd
     mos ${name}_m2  sg13_lv_nmos 8 1 2 $cmc vcm ${name}_sa2
-    mos ${name}_m1  sg13_lv_nmos 8 1 2 ${name}_x $inp ${name}_sa1
     mos ${name}_m4  sg13_lv_nmos 8 2 2 ${name}_sa2 ib vss
     mos ${name}_m3  sg13_lv_nmos 8 2 2 ${name}_sa1 ib vss
 }
