@@ -51,6 +51,7 @@ array set risers {}
 array set riser_taps {}
 set verticals {}
 
+# riser taps are kept by net and riser x
 proc key {net x} {
     return "$net,[format %.3f $x]"
 }
@@ -99,7 +100,8 @@ proc mos_place {name type w l nf x_left y_base} {
 
     set short [expr {$l < 0.5}]
     box 0 0 0 0
-    # the stripes' metal2 covers the middle 40 %, enough for the straps' vias
+    # The stripes' metal2 covers only the middle 40 %, which holds the straps'
+    # vias. Full stripes put 14 fF more wiring on v1n.
     magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 1 \
         topc 1 botc 1 conn_gates 1 viagate [expr {$short ? 100 : 0}] \
         viasrc [expr {$short ? 100 : 40}] viadrn [expr {$short ? 100 : 40}]
@@ -269,7 +271,7 @@ proc res {name w l left right x} {
 
 # tracks over the row: nets packed into metal5 slots, p and n nets kept at
 # least four slots apart where they run side by side, and an integrator
-# node's track with a free slot on each side
+# node's track with two free slots on each side
 proc row_end {} {
     global drops row_base row_top row_count risers riser_taps spread_nets integrator_nets
 
@@ -346,7 +348,6 @@ proc row_end {} {
             via via4 $x $y 0.2 0.2
         }
         hwire metal5 [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $y
-        puts [format "TRACK %s %.2f %.2f %.2f %d" $net $x1 $x2 $y $slot]
         foreach x $taps {
             via via4 $x $y 0.2 0.2
             lappend riser_taps([key $net $x]) $y
@@ -361,7 +362,8 @@ proc row_end {} {
 # Edge buses
 # ----------------------------------------------------------------------------
 
-# x of each side's bus, from the switch columns worked out below
+# x of each side's bus, outside the switch columns worked out below; a
+# 2u/0.13u switch is 2.54 um from its left edge to its bulk stack
 set switch_width 2.54
 set bus_pitch 0.8
 set u_outer 62.6
@@ -436,7 +438,7 @@ set gm_rows {
 
 set base 0.0
 foreach {l_name l_inp l_inn l_outp l_outn l_cmc r_name r_inp r_inn r_outp r_outn r_cmc} $gm_rows {
-    row_begin $base 2.8
+    row_begin $base 2.3
     set cursor $x_rows
     gm_unit $l_name $l_inp $l_inn $l_outp $l_outn $l_cmc 0
     check_half $left_limit
@@ -483,13 +485,13 @@ proc cmfb_row {name inp inn cmc decode_left decode_right} {
     res ${name}_r1 0.5 60 ${name}_sa2 ${name}_sa1 [expr {2 * $axis - ($x_rows + $left_limit) / 2.0}]
 }
 
-row_begin $base 2.8
+row_begin $base 2.3
 cmfb_row xcm1 v1p v1n cm1 {} {}
 set base [row_end]
 
 # fc decode: segment 1 is in for codes 00 to 10, segment 2 for 00 and 01,
 # segment 3 for 00 alone
-row_begin $base 2.8
+row_begin $base 2.3
 cmfb_row xcm2 outp outn cm2 {
     {xd1a sg13_lv_pmos 2 0.13 1 en1 fc_trim1 vdd}
     {xd1b sg13_lv_pmos 2 0.13 1 en1 fc_trim0 vdd}

@@ -20,4 +20,6 @@ removed it gives -14.2, +15.3 and +24.8 %.
 
 The fix is in the layout: each switch placed at its segment, so that the
 bottom-plate track is short and is not routed beside another segment's track.
-It is not made yet. The tuned_f0 row is met at every corner without it.
+It is made in the compaction of the layout, together with a tie that holds
+each off segment's bottom plate at its own top plate
+(amrx_biquad_compaction.rst).

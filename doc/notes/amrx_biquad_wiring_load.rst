@@ -9,5 +9,5 @@ the integrating capacitance, where the schematic estimated 20 fF per node. The
 bulk of it is the metal5 top-plate tracks under the arrays and the v1p and v1n
 tracks that run along every transconductor row to the left channel. The
 bandwidth row (4 MHz) is still met at tt, and fc_trim code 10 restores about
-15 % of f0. Shorter output tracks and a smaller array footprint are the fix;
-they are not made yet.
+15 % of f0. Shorter output tracks and a smaller array footprint are the fix,
+made in the compaction of the layout (amrx_biquad_compaction.rst).
