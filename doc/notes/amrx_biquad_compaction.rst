@@ -159,6 +159,11 @@ The worst p-n pair is inp to v1n, 7.06 fF, and the next is v1p to inn,
 and the gate of the same transistor, so they scale with the number of
 input units rather than with the routing.
 
+The extracted core holds 200 MOS devices, 28 more than before the
+compaction (amrx_biquad_finger_count.rst): the 16 dummies of the input pairs
+and the 12 ties. The dummies have every terminal on vss, so LVS drops them,
+but each is still a device in the simulated netlist.
+
 The chain benches on the extracted core gave the figures below.
 
 ========================================================  ==================  ===========
