@@ -306,8 +306,8 @@ proc row_end {} {
         lappend nets [list $net [polarity $net] [expr {$x2 - $x1}] $x1 $x2 $taps]
     }
 
-    # p nets low in even rows and high in odd rows, so neighbouring rows
-    # never bring a p and an n track together
+    # p nets low in even rows and high in odd rows, so the tracks that face
+    # each other across a row boundary belong to one side
     set first [expr {$row_count % 2 == 0 ? 1 : -1}]
     set ordered {}
     foreach group [list $first 0 [expr {-$first}]] {
