@@ -196,9 +196,8 @@ schematic's.
 f_upper_mhz of 9.36 and 11.26 MHz, gain_db of 40.00 and 39.83 dB and
 atten_80m_db of 60.71 and 55.47 dB at 25 mA, and met every row of the bench
 there except gain_code_00 at 15 mA (38.10 dB at tt, 38.58 dB at fast against
-38 dB), which stands in signoff/pending at 38.02 and 38.47 dB. The chain's
-gain at 1 MHz rose by about 0.1 dB at every code, because f0 rose with the
-lighter integrator nodes.
+38 dB), which stands in signoff/pending with 38.02 and 38.47 dB from an
+earlier CI run.
 
 4 Failures met
 --------------
