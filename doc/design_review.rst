@@ -17,7 +17,8 @@ who worked by reading and by scratch simulations of single cases.
 Rows E1 to E5 come from a review of the receiver away from its default point
 (every gain code over the PA's range, the slew boost, the model's noise, the
 loop margins and the crossings), made by reading and by whole-chain runs on
-patterns that the benches do not use.
+patterns that the benches do not use. Row E6 comes from reading the
+extracted netlist of the drawn biquad and the tune bench's steps on it.
 Rows F1 to F9 come from a review of the code-selected servo tap (the fix of
 E1) by a reviewer who had no part in it, made by reading, by arithmetic on
 the kit's model values, by scratch runs of single switches at four corners
@@ -233,6 +234,27 @@ fix column of a later row gives none, the finding is open.
      - moderate
      - None yet: the crossings were not rerun on the present design.
      - signoff/pending rows crossing_f_lower and crossing_loops_ff_cold
+   * - E6
+     - With its switch off, a trim segment's bottom plate floated on the
+       switch's leakage, and its track ran beside the other segments' tracks
+       to a switch row below the arrays: 30 to 82 fF to vss, up to 80 fF to
+       another segment and 70 fF from b1p3 across the sides to b1n1. An off
+       segment stayed partly in circuit, so on the extracted core the fc
+       trim steps at tt shrank to -7.8, +9.0 and +15.2 % (schematic -15.1,
+       +16.0 and +31.1 %) and the tuned f0 error at fast reached 8.85 %
+       against the 10 % row.
+     - moderate
+     - Each switch sits beside its own segment, with a bottom-plate stub of
+       under 5 um that runs beside no other segment, and a PMOS tie driven by
+       the segment's enable holds an off segment's bottom plate at its own
+       top plate (doc/notes/amrx_biquad_compaction.rst). The plates see 3.7
+       to 7.4 fF to vss, at most 2.7 fF to another segment and under 0.1 fF
+       across the sides; the extracted steps at tt are -13.8, +14.4 and
+       +27.7 %, and the tuned error is at most 4.12 % (slow).
+     - locked row tuned_f0 (tune bench, every corner, extracted core); own
+       rows pn_coupling (at most 10 fF between any p net and any n net) and
+       integrator_wiring in signoff/amrx_biquad.toml, read by
+       tools/wiring.py (tests/test_wiring.py)
    * - F1
      - At gain code 00 and 15 mA the gain is 38.02 dB at tt and 38.47 dB at
        fast against 38 dB. The code-00 tap fell from 10.8 to 9.7 times the
