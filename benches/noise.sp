@@ -1,8 +1,10 @@
 * amrx noise: input-referred noise at the ammeter, 100 kHz to 4 MHz
 * ============================================================================
-* noise.sp           integrated input noise from .noise
+* noise.sp           integrated input noise from .noise, started at the dumped point
 * ============================================================================
 
+.include "header.spice"
+.include "cells.spice"
 .include "$ROOT/spice/amrx.spice"
 
 .param ipa_ma = 25
@@ -16,33 +18,14 @@ rpa      amm_p   0  1k
 xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
 cload    rx_out  0  50f
 
-* Newton's start at the servo's null, where the sense output sits at vcm
-.nodeset v(xdut.sense_out)={vdd/2}
-
-* Newton's start on the servo's tap, which the feedback string holds at 55/4
-* of the ammeter drop at code 01 whatever the servo's current. Without it the
-* point is lost at 35 mA and slow. The drop comes from the ammeter's geometry
-* in the top level and the kit's rsil model (sheet resistance of the corner,
-* 4.5 ohm um at each end, 3100 ppm/K).
-.param temp_factor  = 1
-.param ramm_estimate = {(rsh_rsil*1.57/20.01 + 2*4.5/20) * temp_factor}
-.nodeset v(xdut.tap)={55/4 * ipa_ma*1e-3 * ramm_estimate}
+* every node at the PA current, from noise_point.sp
+.include "nodeset.inc"
 
 .control
-* ammeter's temperature term, which a .param cannot see; reset re-reads the
-* deck with it, so it comes ahead of every setting
-let temp_factor = 1 + 3.1e-3*($temp - 27) + 0.3e-6*($temp - 27)^2
-alterparam temp_factor = $&temp_factor
-reset
-
 set num_threads=1
 * no transient fallback: a point that Newton, gmin and source stepping miss
 * fails the run instead of handing on an unfinished point
 optran 1 1 1 0 1n 0
-* Gmin stepping in steps of 2 rather than 10: with the coarser steps it lost
-* the point at slow, 27 C and 35 mA. At slow, 85 C and 35 mA gmin stepping
-* ends on NaN node voltages either way, and source stepping finds the point.
-option gminfactor=2
 
 op
 let ramm = v(amm_p) / i(vammeter)

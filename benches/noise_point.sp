@@ -1,0 +1,59 @@
+* amrx noise point: the chain's DC point at the PA current, by continuation
+* ============================================================================
+* noise_point.sp     op at 25 mA, dc sweep to ipa_ma, every node dumped
+* ============================================================================
+
+.include "header.spice"
+.include "cells.spice"
+.include "$ROOT/spice/amrx.spice"
+
+.param ipa_ma = 25
+.csparam ipa_a = {ipa_ma*1e-3}
+
+vdd      vdd     0  {vdd}
+vammeter amm_n   0  0
+ipa      0 amm_p    dc 25m
+rpa      amm_p   0  1k
+
+* trims at the default codes, 01 and 01
+xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
+cload    rx_out  0  50f
+
+* Newton's start at the servo's null, where the sense output sits at vcm
+.nodeset v(xdut.sense_out)={vdd/2}
+
+* Newton's start on the servo's tap, which the feedback string holds at 55/4
+* of the ammeter drop at code 01 whatever the servo's current. The drop at
+* 25 mA comes from the ammeter's geometry in the top level and the kit's rsil
+* model (sheet resistance of the corner, 4.5 ohm um at each end, 3100 ppm/K);
+* noise.py sets temp_factor from the header's temperature.
+.param temp_factor   = 1
+.param ramm_estimate = {(rsh_rsil*1.57/20.01 + 2*4.5/20) * temp_factor}
+.nodeset v(xdut.tap)={55/4 * 25m * ramm_estimate}
+
+.control
+set num_threads=1
+* no transient fallback: a point that Newton, gmin and source stepping miss
+* fails the run instead of handing on an unfinished point
+optran 1 1 1 0 1n 0
+* Gmin stepping in steps of 2 rather than 10: with the coarser steps the
+* point at 25 mA was lost at slow and 27 C.
+option gminfactor=2
+
+* The sweep's first point at 25 mA is solved from scratch and each later one
+* from the point before, as in the servo_range bench. A point may take more
+* than the default 50 iterations where the integrator moves quickly.
+option itl2=500
+let step = 0.25m
+if ipa_a < 25m
+  let step = -0.25m
+end
+save all
+dc ipa 25m $&ipa_a $&step
+
+* the dump comes first, so it holds circuit nodes and no vector of ours
+set wr_singlescale
+set wr_vecnames
+wrdata point_nodes.txt all
+.endc
+.end
