@@ -56,3 +56,13 @@ runs and the drift transient all start from it, and a 5 us transient from
 the point still gives op_drift_mv. The temperature factor of the estimate
 comes from the header's .temp line, because a .param cannot read the
 temperature.
+
+On commit 0b8579f the bench found every point of tt, slow and fast at -20,
+27 and 85 C and 15, 25 and 35 mA (`signoff sim signoff/amrx.toml noise
+--corner CORNER --at temp=-20,27,85 --at ipa_ma=15,25,35`, schematic blocks,
+extracted biquad). The noise deck converged by Newton from the dump at all
+27 points, without gmin or source stepping, and op_drift_mv was at most
+1.2e-5 mV. In two sweeps one step missed from the point before and was
+solved from scratch, at tt, 85 C and 35 mA by dynamic gmin stepping and at
+slow, 85 C and 35 mA by source stepping. A sweep that fails there fails the
+run.
