@@ -14,15 +14,15 @@ which the feedback string holds at 55/4 of the ammeter drop at code 01
 dynamic gmin stepping ends on NaN node voltages, and neither true gmin
 stepping nor source stepping recovers. Start values on the integrating
 nodes, on every servo node, on every sense amplifier node or on every node
-but the slicer's did not let Newton converge. Only a start on every node of
-the chain did.
+but the slicer's did not let Newton converge. A start on every node of the
+chain did, and so did one on every node but the biquad's.
 
 Start values and stepping options were tried first in the plain deck. The
 tap was started at 55/4 of the drop that the ammeter's geometry and the
 kit's rsil model give at the corner and temperature (0.854 ohm at tt and
 -20 C, 1.271 ohm at slow and 85 C, within 0.2 % of the ammeter in the run).
-The trials below ran the bench's whole deck at the 27 points, with the
-servo as it stood at each.
+The trials below ran the bench's whole deck at the 27 points (the first
+at the nine of slow), with the servo as it stood at each.
 
 ===  =====================================================  ==========================================  =======
 No.  Deck                                                   Result                                      Verdict
@@ -41,8 +41,8 @@ Single-point trials at slow, 85 C and 35 mA with true gmin stepping in 20
 steps, itl1 of 1000, reltol of 1e-5 or 1e-3, abstol of 1e-14, vntol of 1e-8
 and gshunt of 1e-12 or 1e-10 left dynamic gmin stepping failing there. A
 reset ahead of each analysis, to give each the first one's path, also
-undoes the optran setting. Each of these points of a narrow basin holds for
-one circuit and falls at the next change.
+undoes the optran setting. The one setting that found every point did so
+for one servo and lost two points at the next change of it.
 
 The noise bench is now a command, benches/noise.py, that runs two decks in
 its run folder. benches/noise_point.sp solves the chain at 25 mA, where
