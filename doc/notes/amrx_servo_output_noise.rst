@@ -11,19 +11,20 @@ transient moved V_bq by 8e-6 mV.
 The .noise run lists each device's share of the output noise from 100 kHz
 to 4 MHz. The table below gives the largest shares in uV2, referred to the
 ammeter drop, at slow and 85 C (commit 68c3d38, schematic blocks, extracted
-biquad).
+biquad). The last column is the servo of section 1 (commit 0b8579f), with
+R31, R32 and their devices in the mirror's row.
 
-=========================  ========  ========  ========
-Device                     15 mA     25 mA     35 mA
-=========================  ========  ========  ========
-servo, all devices         311       409       566
-M31, M32, output mirror    27        81        165
-M19 to M24, fold mirrors   171       206       255
-R3                         29        33        35
-sense amplifier            339       340       342
-total                      672       770       928
-total, uVrms               25.92     27.75     30.46
-=========================  ========  ========  ========
+=========================  ========  ========  ========  ==========
+Device                     15 mA     25 mA     35 mA     35 mA, now
+=========================  ========  ========  ========  ==========
+servo, all devices         311       409       566       450
+M31, M32, output mirror    27        81        165       61
+M19 to M24, fold mirrors   171       206       255       251
+R3                         29        33        35        35
+sense amplifier            339       340       342       342
+total                      672       770       928       810
+total, uVrms               25.92     27.75     30.46     28.46
+=========================  ========  ========  ========  ==========
 
 The servo's share grows with the PA current, and the sense amplifier's does
 not. The servo's output stage copies the current difference of the
@@ -42,15 +43,17 @@ parallel for R32, so the 10x ratio is held by the resistors as well. A
 resistor with a drop V_R adds 4kT I/V_R where the weakly inverted device
 gave about 2qI, and the device's own noise falls by (1 + gm R)2. The cascode
 M33 and its replica are unchanged, so the drop comes out of M32's own
-headroom and not out of the servo's output range.
+headroom and not out of the servo's output range. At slow, 85 C and 35 mA
+R31 drops 53 mV, and M32 keeps 0.229 V between source and drain.
 
 R31 is as long as the servo_range row at fast and code 11 allows. There the
 servo sources about 84 uA at 47 mV ("Servo tap of gain code 11 at the fast
 corner"), and M33's gate follows the quiescent replica, not the current, so
-M32 has the least room of any point. The
-attempts are listed in the table below, with noise from the deck of the
-first section at slow, 85 C and 35 mA and the held range from `signoff sim
-signoff/amrx.toml servo_range --corner fast --at gain_code=3`.
+M32 has the least room of any point. The attempts are listed in the table
+below, with the noise bench's figure at slow, 85 C and 35 mA and the held
+range from `signoff sim signoff/amrx.toml servo_range --corner fast --at
+gain_code=3`. Attempts 2 and 3 were scratch runs of the servo_range deck
+only.
 
 ===  ==========================================  ==========  ===========  =======
 No.  Change                                      Noise       Held range   Verdict
