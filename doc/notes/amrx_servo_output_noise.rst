@@ -69,9 +69,9 @@ No.  Change                                      Noise       Held range   Verdic
 
 In attempt 1 R32 dropped 0.155 V at 46 mV and left M32 0.046 V between
 source and drain. A degenerated fold mirror (attempts 2 and 3) cost that
-point about 1 mV of range even with R31 short or absent. Attempt 5 keeps the limit,
-about N times twice the tail, and halves the noise power that the mirror
-brings to the tap, which goes with the ratio N at a fixed limit. It held
+point about 1 mV of range even with R31 short or absent. Attempt 5 keeps
+the limit, about N times twice the tail, and halves the noise power that
+the mirror brings to the tap, which goes with the ratio N at a fixed limit. It held
 every row that was run (ac at slow, codes 00 and 11, 15 and 35 mA; loops at
 fast; startup at slow; servo at tt; servo_range at fast), but the
 servo_range sweep at slow lost its point at codes 01, 10 and 11, at code 01
