@@ -1,6 +1,6 @@
 * amrx noise: input-referred noise at the ammeter, 100 kHz to 4 MHz
 * ============================================================================
-* noise.sp           integrated input noise from .noise, started at the dumped point
+* noise.sp           input noise from .noise at the swept point
 * ============================================================================
 
 .include "header.spice"

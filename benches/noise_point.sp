@@ -1,6 +1,6 @@
 * amrx noise point: the chain's DC point at the PA current, by continuation
 * ============================================================================
-* noise_point.sp     op at 25 mA, dc sweep to ipa_ma, every node dumped
+* noise_point.sp     chain's point at ipa_ma, swept from 25 mA
 * ============================================================================
 
 .include "header.spice"
@@ -37,7 +37,8 @@ set num_threads=1
 * fails the run instead of handing on an unfinished point
 optran 1 1 1 0 1n 0
 * Gmin stepping in steps of 2 rather than 10: with the coarser steps the
-* point at 25 mA was lost at slow and 27 C.
+* point at 25 mA was lost at slow and 27 C with the 5x output mirror tried
+* for the noise (amrx_servo_output_noise.rst).
 option gminfactor=2
 
 * The sweep's first point at 25 mA is solved from scratch and each later one
