@@ -279,9 +279,21 @@ fix column of a later row gives none, the finding is open.
        35 mA may come near 30 uVrms. The servo's output noise current into
        the longer Rf2 is the cause, not the larger degeneration.
      - moderate
-     - None yet: the noise row at 15 and 35 mA at slow and 85 C, and
-       degenerated output mirrors if it fails.
-     - row noise at 25 mA only; not run at 15 and 35 mA in CI
+     - M31 and M32, the servo's 10x output mirror, have 15 um rppd
+       sources (R31, and R32 of ten such units), which cut the noise that
+       the mirror passes to the tap at slow, 85 C and 35 mA from 165 to
+       61 uV2 without taking from the servo's output range
+       (doc/notes/amrx_servo_output_noise.rst). The noise bench sweeps the
+       PA current from 25 mA to its point and starts its deck from every
+       node there, so it finds its point at 15, 25 and 35 mA without the
+       transient fallback (doc/notes/bench_noise_operating_point_pa.rst).
+       At slow and 85 C the noise is 25.65, 26.70 and 28.46 uVrms at 15,
+       25 and 35 mA. A 5x output mirror gave 26.14 uVrms but lost the
+       servo_range sweep at slow, and is not taken.
+     - own row noise_pa_range (15 and 35 mA, tt and slow, -20, 27 and
+       85 C) and row noise at 25 mA; `signoff sim signoff/amrx.toml noise`
+       at tt, slow and fast over those points on commit 0b8579f (schematic
+       blocks, extracted biquad)
    * - F4
      - The sense loop's margin fell about 3 deg at every code (46.9 deg at
        code 00 and fast), the tap node now sees 4.0 to 5.0 kohm of string
