@@ -3,6 +3,8 @@
 * ac.sp              passband gain, corners and 80 MHz attenuation
 * ============================================================================
 
+.include "header.spice"
+.include "cells.spice"
 .include "$ROOT/spice/amrx.spice"
 
 .param ipa_ma    = 25
@@ -19,6 +21,9 @@ cload    rx_out  0  50f
 * gain code on the trim pins, 1 = vdd
 vtrim1   gain_trim1 0  {vdd*floor(gain_code/2)}
 vtrim0   gain_trim0 0  {vdd*(gain_code - 2*floor(gain_code/2))}
+
+* every node at the PA current and gain code, from chain_point.sp
+.include "nodeset.inc"
 
 .control
 set num_threads=1
