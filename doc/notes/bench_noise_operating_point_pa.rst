@@ -45,7 +45,7 @@ undoes the optran setting. The one setting that found every point did so
 for one servo and lost two points at the next change of it.
 
 The noise bench is now a command, benches/noise.py, that runs two decks in
-its run folder. benches/noise_point.sp solves the chain at 25 mA, where
+its run folder. benches/chain_point.sp (then named noise_point.sp) solves the chain at 25 mA, where
 every corner and temperature converged in all the trials, with the tap
 started at 55/4 of the estimated drop and gmin stepping in steps of 2. It
 then sweeps the PA current in 0.25 mA steps to ipa_ma, each point starting
