@@ -10,7 +10,7 @@ specification's ranges that the CI corners leave out. Each crossing is a
 corner of crossings/amrx_crossings.toml, which includes signoff/amrx.toml,
 and `make crossings` repeats every run. All runs are at the default trim
 codes, with the sense amplifier, servo, slicer and bias as schematics and the
-biquad extracted from its layout.
+biquad extracted from its compacted layout.
 
 The following table gives the crossings.
 
@@ -48,8 +48,9 @@ The following table gives the crossings.
      - 27
      - bcs
 
-The ac, sense and loops benches ran on commit 08918eb, before the new slicer
-was merged. The startup and slicer benches ran on commit a54ffb3.
+Every bench ran on commit 8bd37a9 (the compacted biquad and the servo with
+degenerated output mirrors), each with `signoff sim -j 4
+crossings/amrx_crossings.toml BENCH` at the five crossings.
 
 2 Results
 =========
@@ -69,53 +70,53 @@ current is 25 mA unless a range over 15, 25 and 35 mA is given.
      - tt_bcs
    * - gain at 1 MHz, 15 to 35 mA (dB)
      - 37 to 43
-     - 39.38 to 39.61
-     - 40.30 to 40.50
-     - 39.33 to 39.66
-     - 39.72 to 39.97
-     - 39.96 to 40.21
-   * - upper corner (MHz)
+     - 39.50 to 39.74
+     - 40.28 to 40.64
+     - 39.49 to 39.90
+     - 39.82 to 40.06
+     - 40.05 to 40.37
+   * - upper corner, 25 mA / worst of 15 to 35 mA (MHz)
      - at least 4 (6 stretch)
-     - 5.52
-     - 9.94
-     - 8.17
-     - 6.31
-     - 8.84
+     - 7.09 / 6.63
+     - 12.24 / 12.05
+     - 10.21 / 10.20
+     - 7.87 / 7.76
+     - 11.10 / 11.06
    * - attenuation at 80 MHz (dB)
      - at least 40
-     - 67.9
-     - 57.1
-     - 58.8
-     - 66.1
-     - 58.7
+     - 66.7
+     - 54.7
+     - 56.8
+     - 64.6
+     - 56.4
    * - lower corner, 15 to 35 mA (kHz)
      - 70 to 140
-     - 60.3 to 70.4
-     - 130.9 to 179.0
-     - 91.7 to 105.7
-     - 83.3 to 92.8
-     - 123.5 to 143.9
+     - 69.8 to 75.1
+     - 154.7 to 179.2
+     - 102.7 to 111.7
+     - 89.9 to 95.8
+     - 135.9 to 148.5
    * - sense phase margin, amplifier alone (deg)
      - at least 45
-     - 71.6
-     - 67.5
-     - 69.1
-     - 71.9
-     - 68.6
+     - 68.7
+     - 63.6
+     - 65.2
+     - 68.7
+     - 65.0
    * - sense loop gain at 1 kHz (dB)
      - at least 40
-     - 48.5
-     - 54.3
-     - 45.3
-     - 54.3
-     - 52.5
+     - 48.1
+     - 53.9
+     - 45.0
+     - 53.8
+     - 52.1
    * - pm_sense / pm_cmfb / pm_servo in the chain (deg)
      - at least 45
-     - 60.0 / 79.9 / 85.3
      - no point
-     - 57.7 / 85.6 / 84.3
-     - 60.6 / 74.8 / 84.1
-     - 58.6 / 70.4 / 82.7
+     - 54.8 / 73.2 / 83.4
+     - 55.3 / 93.2 / 84.6
+     - 57.8 / 78.2 / 84.7
+     - 55.5 / 74.0 / 83.4
 
 The slicer alone and the bias start-up gave the following figures, without
 mismatch.
@@ -131,19 +132,19 @@ mismatch.
      - tt_wcs
      - tt_bcs
    * - slicer trip points (mV)
-     -
-     - +1.26 / -1.26
-     - +0.83 / -0.83
+     - 
+     - +1.25 / -1.26
+     - +0.82 / -0.82
      - +1.23 / -1.23
-     - +0.98 / -0.98
-     - +1.05 / -1.06
+     - +0.97 / -0.97
+     - +1.05 / -1.05
    * - slicer delay (ns)
      - at most 30
-     - 18.1
+     - 18.0
      - 13.3
-     - 15.3
-     - 16.4
-     - 14.5
+     - 15.1
+     - 16.3
+     - 14.3
    * - slicer output edges, ramp / 80 MHz ripple
      - 2 / 2
      - 2 / 2
@@ -154,36 +155,37 @@ mismatch.
    * - slicer current (uA)
      - at most 150
      - 74.4
-     - 82.8
+     - 82.9
      - 101.0
      - 71.6
-     - 86.1
+     - 86.2
    * - start-up after a 1 / 100 us ramp (us)
      - at most 10
-     - 1.42 / 0
-     - 0.54 / 0
-     - 0.11 / 0
-     - 1.20 / 0
-     - 0.88 / 0
+     - 0.62 / 0
+     - 0.31 / 0
+     - 0.12 / 0
+     - 0.13 / 0
+     - 0.25 / 0
 
 3 Findings
 ==========
 
 The gain holds at every crossing, including ff, -20 C and 1.32 V with bcs
 passives, where the servo sinks at a low tap voltage (the architecture
-review's finding R1): 40.30 to 40.50 dB against the 43 dB limit.
+review's finding R1): 40.28 to 40.64 dB against the 43 dB limit.
 
 The lower corner set by the servo follows the passives' RC and the
 temperature. It leaves the 70 to 140 kHz of the project's row at ss_hot
-(60.3 kHz at 35 mA), at ff_cold (up to 179 kHz) and at tt_bcs (up to
-143.9 kHz). The row holds at the three CI corners, and signoff/pending lists
+(69.8 kHz at 35 mA), at ff_cold (up to 179.2 kHz) and at tt_bcs (up to
+148.5 kHz). The row holds at the three CI corners, and signoff/pending lists
 the crossings.
 
-At ss_hot the upper corner is 5.52 MHz, above the 4 MHz row and below the
-6 MHz stretch row.
+The upper corner is at least 6.63 MHz at every crossing and PA current, so
+the stretch row holds there too. Before the biquad's compaction it was
+5.52 MHz at ss_hot.
 
-At ff_cold the loops bench found no operating point: Newton, gmin and source
-stepping failed and ngspice's transient fallback stopped on a too-small
-step, while the ac bench at the same crossing converged. The run was stopped
-after its first failed point. The loops bench opens the CMFB loops in a
-schematic copy of the biquad, so this case is listed in signoff/pending.
+At ff_cold the loops bench now finds its point, where it found none before.
+At ss_hot it found its first point and lost it in a later ac run of the
+same deck (dynamic and true gmin stepping failed), so that crossing has no
+loop margins. The amplifier alone (sense bench) converged there with
+68.7 deg. This case is listed in signoff/pending.
