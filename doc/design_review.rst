@@ -232,8 +232,11 @@ fix column of a later row gives none, the finding is open.
        doc/crossings.rst, against 70 to 140 kHz, and the loops deck finds no
        point at ff, -20 C, 1.32 V with bcs passives.
      - moderate
-     - None yet: the crossings were not rerun on the present design.
-     - signoff/pending rows crossing_f_lower and crossing_loops_ff_cold
+     - None yet. The crossings were rerun on commit 8bd37a9 at code 01
+       (doc/crossings.rst): the lower corner spans 69.8 to 179.2 kHz, the
+       loops deck now finds its point at ff, -20 C, 1.32 V and loses it at
+       ss, 85 C, 1.08 V in a later ac run.
+     - signoff/pending rows crossing_f_lower and crossing_loops_ss_hot
    * - E6
      - With its switch off, a trim segment's bottom plate floated on the
        switch's leakage, and its track ran beside the other segments' tracks
@@ -270,9 +273,10 @@ fix column of a later row gives none, the finding is open.
        fell from 0.168 to 0.151 V, where the sink reaches 70 uS, which at
        ff, -20 C with bcs passives could add about 2.3 dB to the gain.
      - moderate
-     - None yet: rerun the crossings at all four codes.
-     - signoff/pending rows crossing_f_lower, crossing_bandwidth_stretch
-       and crossing_loops_ff_cold
+     - None yet: the crossings were rerun at code 01 only (doc/crossings.rst,
+       commit 8bd37a9, 40.28 to 40.64 dB at ff, -20 C, 1.32 V); the other
+       codes were not run there.
+     - signoff/pending rows crossing_f_lower and crossing_loops_ss_hot
    * - F3
      - Noise is judged at 25 mA only. The noise bench at tt and 85 C gave
        25.6, 26.6 and 28.3 uVrms at 15, 25 and 35 mA, so slow, 85 C and
