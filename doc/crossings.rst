@@ -188,4 +188,7 @@ At ff_cold the loops bench now finds its point, where it found none before.
 At ss_hot it found its first point and lost it in a later ac run of the
 same deck (dynamic and true gmin stepping failed), so that crossing has no
 loop margins. The amplifier alone (sense bench) converged there with
-68.7 deg. This case is listed in signoff/pending.
+68.7 deg. Gmin stepping in steps of 2 (option gminfactor=2) let every ac run
+of that deck converge at ss_hot, but the same deck then lost its point at
+the slow CI corner and gain code 11 (loops_codes), where the default steps
+find it, so it was not kept. This case is listed in signoff/pending.
