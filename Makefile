@@ -19,7 +19,7 @@ CELLS    := amrx_sense amrx_biquad amrx_servo amrx_slicer amrx_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
-LAYOUT   := build/layout/amrx_biquad.gds
+LAYOUT   := build/layout/amrx_biquad.gds build/layout/amrx_sense.gds
 MODEL    := build/sim/amrx_model.vvp
 
 .PHONY: all netlists layout model picture area plots sim test unit signoff crossings clean
@@ -82,16 +82,18 @@ $(MODEL): $(wildcard model/*.sv) rtl/prbs7.sv rtl/miller_encoder.sv rtl/miller_c
 # ----------------------------------------------------------------------------
 
 # magic reads no console input here, so a script error ends the run
-$(LAYOUT): layout/amrx_biquad.tcl layout/draw.tcl layout/extblock.py | build/layout
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py | build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amrx_biquad.tcl \
-	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	    < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# the committed picture of the layout, remade by hand after a layout change
+# the committed pictures of the layouts, remade by hand after a layout change
 picture: $(LAYOUT) layout/render.py
-	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/amrx_biquad_layout.png
+	for gds in $(LAYOUT); do \
+	    $(PYTHON_EXE) layout/render.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
 
 # device footprints of every block, for the datasheet's area table
 area: netlists

@@ -376,24 +376,6 @@ C {lab_pin.sym} 4600 -1060 0 1 {name=p1001 lab=fb,rf2[23:0]}
 N 4600 -970 4600 -940 {lab=rf2[23:0],t01}
 C {lab_pin.sym} 4600 -940 0 1 {name=p1002 lab=rf2[23:0],t01}
 T {Rf2 at codes 00 and 01, 25 units} 4800 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 -250 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-N 4600 -280 4600 -310 {lab=out}
-C {lab_pin.sym} 4600 -310 0 1 {name=p151 lab=out}
-N 4600 -220 4600 -190 {lab=vss}
-C {lab_pin.sym} 4600 -190 0 1 {name=p152 lab=vss}
-T {out wire} 4800 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 -100 0 0 {name=CP2 model=cparasitic C=5f spiceprefix=X}
-N 4600 -130 4600 -160 {lab=inn}
-C {lab_pin.sym} 4600 -160 0 1 {name=p153 lab=inn}
-N 4600 -70 4600 -40 {lab=vss}
-C {lab_pin.sym} 4600 -40 0 1 {name=p154 lab=vss}
-T {inn wire} 4800 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 50 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
-N 4600 20 4600 -10 {lab=tap}
-C {lab_pin.sym} 4600 -10 0 1 {name=p155 lab=tap}
-N 4600 80 4600 110 {lab=vss}
-C {lab_pin.sym} 4600 110 0 1 {name=p156 lab=vss}
-T {tap wire} 4800 30 0 0 0.2 0.2 {}
 T {Gain is 80 units over the units below the selected node: 80/(17/3),
 20, 80/(17/6) and 40 for codes 00 to 11. Fractions are units in
 parallel, so every ratio rests on the one 250 ohm unit. The servo enters
@@ -519,12 +501,6 @@ C {lab_pin.sym} 6720 -330 0 1 {name=p193 lab=inn}
 N 6720 -400 6810 -400 {lab=vss}
 C {lab_pin.sym} 6810 -400 0 1 {name=p194 lab=vss}
 T {matched to MS00} 6870 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6700 -150 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-N 6700 -180 6700 -210 {lab=inn}
-C {lab_pin.sym} 6700 -210 0 1 {name=p195 lab=inn}
-N 6700 -120 6700 -90 {lab=vss}
-C {lab_pin.sym} 6700 -90 0 1 {name=p196 lab=vss}
-T {inn wire through the switch bank} 6900 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7600 -1000 0 0 {name=MD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 7620 -1030 7620 -1070 {lab=vdd}
 C {lab_pin.sym} 7620 -1070 0 1 {name=p197 lab=vdd}
@@ -853,42 +829,6 @@ C {lab_pin.sym} 13220 -730 0 1 {name=p323 lab=vss}
 N 13220 -800 13310 -800 {lab=vss}
 C {lab_pin.sym} 13310 -800 0 1 {name=p324 lab=vss}
 T {static inverter, minimum size} 13370 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 13200 -550 0 0 {name=CP5 model=cparasitic C=3f spiceprefix=X}
-N 13200 -580 13200 -610 {lab=c1a}
-C {lab_pin.sym} 13200 -610 0 1 {name=p325 lab=c1a}
-N 13200 -520 13200 -490 {lab=vss}
-C {lab_pin.sym} 13200 -490 0 1 {name=p326 lab=vss}
-T {segment wire} 13400 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 13200 -400 0 0 {name=CP6 model=cparasitic C=3f spiceprefix=X}
-N 13200 -430 13200 -460 {lab=c1b}
-C {lab_pin.sym} 13200 -460 0 1 {name=p327 lab=c1b}
-N 13200 -370 13200 -340 {lab=vss}
-C {lab_pin.sym} 13200 -340 0 1 {name=p328 lab=vss}
-T {segment wire} 13400 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 13200 -250 0 0 {name=CP7 model=cparasitic C=3f spiceprefix=X}
-N 13200 -280 13200 -310 {lab=c2a}
-C {lab_pin.sym} 13200 -310 0 1 {name=p329 lab=c2a}
-N 13200 -220 13200 -190 {lab=vss}
-C {lab_pin.sym} 13200 -190 0 1 {name=p330 lab=vss}
-T {segment wire} 13400 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 13200 -100 0 0 {name=CP8 model=cparasitic C=3f spiceprefix=X}
-N 13200 -130 13200 -160 {lab=c2b}
-C {lab_pin.sym} 13200 -160 0 1 {name=p331 lab=c2b}
-N 13200 -70 13200 -40 {lab=vss}
-C {lab_pin.sym} 13200 -40 0 1 {name=p332 lab=vss}
-T {segment wire} 13400 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 13200 50 0 0 {name=CP9 model=cparasitic C=2f spiceprefix=X}
-N 13200 20 13200 -10 {lab=gp}
-C {lab_pin.sym} 13200 -10 0 1 {name=p333 lab=gp}
-N 13200 80 13200 110 {lab=vss}
-C {lab_pin.sym} 13200 110 0 1 {name=p334 lab=vss}
-T {gp branch to the switches} 13400 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 13200 200 0 0 {name=CP10 model=cparasitic C=2f spiceprefix=X}
-N 13200 170 13200 140 {lab=gn}
-C {lab_pin.sym} 13200 140 0 1 {name=p335 lab=gn}
-N 13200 230 13200 260 {lab=vss}
-C {lab_pin.sym} 13200 260 0 1 {name=p336 lab=vss}
-T {gn branch to the switches} 13400 180 0 0 0.2 0.2 {}
 T {The Miller capacitance follows the gain code, so GBW over the noise gain,
 the closed-loop pole, stays near its code 01 value. The switches sit in
 series on the gp and gn side, whose swing is a few millivolts, so their
