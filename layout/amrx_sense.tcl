@@ -179,13 +179,6 @@ proc mos {name type w l nf drain gate source {bulk ""}} {
     }
 }
 
-# a device split into pieces of nf fingers, all on the same nets
-proc pieces {name type w l count nf drain gate source {bulk ""}} {
-    for {set k 0} {$k < $count} {incr k} {
-        mos ${name}_$k $type $w $l $nf $drain $gate $source $bulk
-    }
-}
-
 # dummy transistor, every terminal on the bulk net
 proc dummy {name type w l} {
     set rail [expr {$type eq "sg13_lv_pmos" ? "vdd" : "vss"}]
@@ -540,8 +533,6 @@ proc floor_plan {} {
     set cursor [expr {$cursor + 1.0}]
     mos xm9 sg13_lv_nmos 2 0.5 2 dl vabn sl
     mos xm11 sg13_lv_nmos 2 0.5 2 gp vabn gn
-    set cursor [expr {$cursor + 1.0}]
-    mos xm13 sg13_lv_nmos 1 0.3 6 out gn vss
     row_end
 
     # mirror and its cascodes
@@ -557,13 +548,15 @@ proc floor_plan {} {
     mos xm7l_1 sg13_lv_pmos 10 0.5 2 dl vbpc pl
     row_end
 
-    # class-AB control, each in its own well, and the output source
+    # class-AB control, each in its own well, and the output devices under
+    # their Miller capacitors
     row_begin
     mos xm8 sg13_lv_pmos 10 0.5 8 sl vabp dl dl
     set cursor [expr {$cursor + 1.0}]
     mos xm10 sg13_lv_pmos 10 0.5 8 gn vabp gp gp
     set cursor [expr {$cursor + 1.0}]
     mos xm12 sg13_lv_pmos 4 0.3 12 out gp vdd
+    mos xm13 sg13_lv_nmos 1 0.3 6 out gn vss
     row_end
 
     # Miller capacitors and their switches
