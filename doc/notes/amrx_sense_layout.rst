@@ -138,9 +138,9 @@ on the 1 um and 0.5 um fingers (amrx_sense_layout_narrow_fingers.rst) and the
 TopMetal1 end over the capacitor pads (amrx_sense_layout_topvia.rst). LVS
 matched and the kit's KLayout deck passed at the first sign-off run.
 
-The operating point of the sense_loop bench at slow needs source stepping on
-the extracted cell, because Newton and gmin stepping stop on a singular matrix
-at nodes inside the string. A first planted fault, the capacitor bottom plates
+The operating point of the sense_loop bench at slow needs source stepping,
+on the schematic as on the extracted cell, because Newton and gmin stepping
+stop on a singular matrix at nodes inside the string. A first planted fault, the capacitor bottom plates
 dropped to the top-plate net, found no point at slow in the layout with the
 output sink beside the output source, and its transient fallback ran for more
 than 13 minutes. The planted fault is now the gain switch slip, whose run
