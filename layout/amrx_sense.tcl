@@ -377,8 +377,7 @@ proc row_begin {} {
 
 # one metal5 track a net above the row; riser nets run on to their riser
 proc row_end {} {
-    global drops row_y row_top riser riser_nets riser_taps dry row_width cursor
-    if {$cursor > $row_width} { set row_width $cursor }
+    global drops row_y row_top riser riser_nets riser_taps dry
     if {$dry} {
         return
     }
@@ -618,7 +617,6 @@ proc floor_plan {} {
 }
 
 # first pass: nets of each row
-set row_width 0.0
 floor_plan
 set riser_nets $ports
 foreach net [lsort [array names row_nets]] {
@@ -684,7 +682,7 @@ puts "amrx_sense bbox [box values] risers [llength $riser_nets]"
 drc check
 drc catchup
 foreach {why boxes} [drc listall why] {
-    puts "DRC [llength $boxes] $why [lrange $boxes 0 5]"
+    puts "DRC [llength $boxes] $why [lindex $boxes 0]"
 }
 gds write $out_dir/amrx_sense.gds
 quit -noprompt
