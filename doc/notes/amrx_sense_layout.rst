@@ -104,7 +104,7 @@ The schematic column is the same bench on the schematic without wire loads
 (signoff sim signoff/amrx_sense.toml sense_loop --corner tt,slow,fast
 --schematic). The largest wiring loads are on the fold nodes fl and fr (202 fF
 and 201 fF), cs (223 fF), inn (187 fF), gp and gn (175 fF and 158 fF) and out
-(142 fF), mostly their Metal5 tracks and Metal4 risers. The planted fault
+(142 fF). The planted fault
 tests/faults/sense_gain_switch_tap.patch drops the margin to -12.28 to
 -10.85 deg in the same run.
 
@@ -130,6 +130,19 @@ schematic's 78, and 1628 wiring capacitors, so the chain benches take 2.5 to
 sink moved beside the output source) took 1198 s against 441 s with the
 schematic, with no bit errors in either.
 
+The loops_codes bench at fast (signoff sim -j 3 signoff/amrx.toml loops_codes
+--corner fast) gives the sense loop 43.79, 51.71, 53.92 and 57.53 deg at gain
+codes 00 to 11 on the extracted cell, against 47.00, 54.43, 54.45 and
+58.27 deg with the sense amplifier's schematic. The project's row
+pm_sense_gain_codes (45 deg) is therefore missed at code 00, where the noise
+gain is lowest. The same deck, rerun with the wiring capacitors of one group
+of nets taken out of the extracted netlist, gives 45.22 deg at code 00
+without those of fl and fr, 44.84 deg without those of inn and 44.21 deg
+without those of dl. The largest couplings are fl to cs (58 fF), fr to cs
+(28 fF), fl to fr (52 fF) and inn to fl and fr (21 fF and 24 fF). A free
+track and riser place beside every signal net raised code 00 only to
+44.23 deg for 30 % more area, and was not kept.
+
 4 Failures met
 --------------
 
@@ -140,8 +153,8 @@ matched and the kit's KLayout deck passed at the first sign-off run.
 
 The operating point of the sense_loop bench at slow needs source stepping,
 on the schematic as on the extracted cell, because Newton and gmin stepping
-stop on a singular matrix at nodes inside the string. A first planted fault, the capacitor bottom plates
-dropped to the top-plate net, found no point at slow in the layout with the
-output sink beside the output source, and its transient fallback ran for more
-than 13 minutes. The planted fault is now the gain switch slip, whose run
-converges at every corner.
+stop on a singular matrix at nodes inside the string. A first planted fault,
+the capacitor bottom plates dropped to the top-plate net, found no operating
+point at slow once the output sink stood beside the output source, and its
+transient fallback ran for more than 13 minutes. The planted fault is now the
+gain switch slip, whose run converges at every corner.
