@@ -135,7 +135,9 @@ The loops_codes bench at fast (signoff sim -j 3 signoff/amrx.toml loops_codes
 codes 00 to 11 on the extracted cell, against 47.00, 54.43, 54.45 and
 58.27 deg with the sense amplifier's schematic. The project's row
 pm_sense_gain_codes (45 deg) is therefore missed at code 00, where the noise
-gain is lowest. The same deck, rerun with the wiring capacitors of one group
+gain is lowest. At tt and slow the extracted cell keeps 45.46 and 46.23 deg
+at code 00 (signoff sim -j 3 signoff/amrx.toml loops_codes --corner
+tt,slow). The same deck, rerun with the wiring capacitors of one group
 of nets taken out of the extracted netlist, gives 45.22 deg at code 00
 without those of fl and fr, 44.84 deg without those of inn and 44.21 deg
 without those of dl. The largest couplings are fl to cs (58 fF), fr to cs
