@@ -1,8 +1,10 @@
 * amrx noise: input-referred noise at the ammeter, 100 kHz to 4 MHz
 * ============================================================================
-* noise.sp           integrated input noise from .noise
+* noise.sp           input noise from .noise at the swept point
 * ============================================================================
 
+.include "header.spice"
+.include "cells.spice"
 .include "$ROOT/spice/amrx.spice"
 
 .param ipa_ma = 25
@@ -16,8 +18,8 @@ rpa      amm_p   0  1k
 xdut     vdd 0 amm_p amm_n rx_out 0 vdd 0 vdd amrx
 cload    rx_out  0  50f
 
-* Newton's start at the servo's null, where the sense output sits at vcm
-.nodeset v(xdut.sense_out)={vdd/2}
+* every node at the PA current, from noise_point.sp
+.include "nodeset.inc"
 
 .control
 set num_threads=1
