@@ -420,6 +420,8 @@ proc floor_plan {} {
     mos xmn00pb sg13_lv_pmos 1 0.13 1 sel00 gain_trim0 np00
     mos xmn00na sg13_lv_nmos 0.5 0.13 1 sel00 gain_trim1 vss
     mos xmn00nb sg13_lv_nmos 0.5 0.13 1 sel00 gain_trim0 vss
+    mos xmd00p sg13_lv_pmos 1 0.13 1 sel00_n sel00 vdd
+    mos xmd00n sg13_lv_nmos 0.5 0.13 1 sel00_n sel00 vss
     mos xmn01pa sg13_lv_pmos 1 0.13 1 np01 gain_trim1 vdd
     mos xmn01pb sg13_lv_pmos 1 0.13 1 sel01 trim0_n np01
     mos xmn01na sg13_lv_nmos 0.5 0.13 1 sel01 gain_trim1 vss
@@ -439,21 +441,16 @@ proc floor_plan {} {
     mos xmd11n sg13_lv_nmos 0.5 0.13 1 sel11_n sel11 vss
     mos xmd10p sg13_lv_pmos 1 0.13 1 sel10_n sel10 vdd
     mos xmd10n sg13_lv_nmos 0.5 0.13 1 sel10_n sel10 vss
-    set cursor [expr {$cursor + 1.0}]
-    mos xms00 sg13_lv_nmos 5 0.13 2 g00 sel00 inn
-    mos xms01 sg13_lv_nmos 5 0.13 2 g01 sel01 inn
-    mos xms10 sg13_lv_nmos 5 0.13 2 g10 sel10 inn
-    mos xms11 sg13_lv_nmos 5 0.13 2 g11 sel11 inn
     row_end
 
     # servo tap select
     row_begin
-    mos xmtan sg13_lv_nmos 5 0.13 2 tap trim1_n t01
-    mos xmtap sg13_lv_pmos 5 0.13 8 tap gain_trim1 t01
-    mos xmtbn sg13_lv_nmos 5 0.13 2 tap sel10 t10
-    mos xmtbp sg13_lv_pmos 5 0.13 8 tap sel10_n t10
-    mos xmtcn sg13_lv_nmos 5 0.13 2 tap sel11 t11
-    mos xmtcp sg13_lv_pmos 5 0.13 8 tap sel11_n t11
+    mos xmtan sg13_lv_nmos 10 0.13 1 tap trim1_n t01
+    mos xmtap sg13_lv_pmos 10 0.13 4 tap gain_trim1 t01
+    mos xmtbn sg13_lv_nmos 10 0.13 1 tap sel10 t10
+    mos xmtbp sg13_lv_pmos 10 0.13 4 tap sel10_n t10
+    mos xmtcn sg13_lv_nmos 10 0.13 1 tap sel11 t11
+    mos xmtcp sg13_lv_pmos 10 0.13 4 tap sel11_n t11
     row_end
 
     # feedback string, amm_n end up to fb
@@ -496,9 +493,17 @@ proc floor_plan {} {
                [list [list - vss vss]]] {vss fb t01}
     row_end
 
-    # input pair, common centroid over three rows, tail beside it
+    # input pair, common centroid over three rows, tail beside it; the gain
+    # switches open the first row, so inn stays inside the pair rows
     foreach pattern {{2 1 1 2} {1 2 2 1} {2 1 1 2}} row {0 1 2} {
         row_begin
+        if {$row == 0} {
+            mos xms00 sg13_lv_nmos 10 0.13 1 g00 sel00 inn
+            mos xms01 sg13_lv_nmos 10 0.13 1 g01 sel01 inn
+            mos xms10 sg13_lv_nmos 10 0.13 1 g10 sel10 inn
+            mos xms11 sg13_lv_nmos 10 0.13 1 g11 sel11 inn
+            set cursor [expr {$cursor + 1.0}]
+        }
         dummy xdp${row}a sg13_lv_pmos 10 1
         foreach side $pattern {
             incr count($side)
@@ -563,23 +568,31 @@ proc floor_plan {} {
     cap xcc1 13.6 13.6 gp out
     cap xcc1a 10.3 10.35 c1a out
     cap xcc1b 8.7 8.7 c1b out
+    cap xcc1c 8.7 8.7 c1c out
+    cap xcc2c 8.7 8.7 c2c out
     cap xcc2b 8.7 8.7 c2b out
     cap xcc2a 10.3 10.35 c2a out
     cap xcc2 13.6 13.6 gn out
     row_end
 
     row_begin
-    mos xmt1an sg13_lv_nmos 5 0.13 2 gp trim1_n c1a
-    mos xmt1ap sg13_lv_pmos 5 0.13 4 c1a gain_trim1 gp
-    mos xmt1bn sg13_lv_nmos 5 0.13 2 gp sel11_n c1b
-    mos xmt1bp sg13_lv_pmos 5 0.13 4 c1b sel11 gp
-    mos xmt2bp sg13_lv_pmos 5 0.13 4 c2b sel11 gn
-    mos xmt2bn sg13_lv_nmos 5 0.13 2 gn sel11_n c2b
-    mos xmt2ap sg13_lv_pmos 5 0.13 4 c2a gain_trim1 gn
-    mos xmt2an sg13_lv_nmos 5 0.13 2 gn trim1_n c2a
+    mos xmt1an sg13_lv_nmos 10 0.13 1 gp trim1_n c1a
+    mos xmt1ap sg13_lv_pmos 10 0.13 2 c1a gain_trim1 gp
+    mos xmt1bn sg13_lv_nmos 10 0.13 1 gp sel11_n c1b
+    mos xmt1bp sg13_lv_pmos 10 0.13 2 c1b sel11 gp
+    mos xmt1cn sg13_lv_nmos 10 0.13 1 gp sel00 c1c
+    mos xmt1cp sg13_lv_pmos 10 0.13 2 c1c sel00_n gp
+    mos xmt2cp sg13_lv_pmos 10 0.13 2 c2c sel00_n gn
+    mos xmt2cn sg13_lv_nmos 10 0.13 1 gn sel00 c2c
+    mos xmt2bp sg13_lv_pmos 10 0.13 2 c2b sel11 gn
+    mos xmt2bn sg13_lv_nmos 10 0.13 1 gn sel11_n c2b
+    mos xmt2ap sg13_lv_pmos 10 0.13 2 c2a gain_trim1 gn
+    mos xmt2an sg13_lv_nmos 10 0.13 1 gn trim1_n c2a
     set cursor [expr {$cursor + 1.0}]
     mos xmh1a sg13_lv_nmos 0.5 0.13 1 c1a gain_trim1 out
     mos xmh1b sg13_lv_nmos 0.5 0.13 1 c1b sel11 out
+    mos xmh1c sg13_lv_nmos 0.5 0.13 1 c1c sel00_n out
+    mos xmh2c sg13_lv_nmos 0.5 0.13 1 c2c sel00_n out
     mos xmh2b sg13_lv_nmos 0.5 0.13 1 c2b sel11 out
     mos xmh2a sg13_lv_nmos 0.5 0.13 1 c2a gain_trim1 out
     row_end
@@ -648,9 +661,6 @@ floor_plan
 foreach net $riser_nets {
     set y1 [tcl::mathfunc::min {*}$riser_taps($net)]
     set y2 [tcl::mathfunc::max {*}$riser_taps($net)]
-    if {[lsearch -exact $ports $net] >= 0} {
-        set y1 -3.0
-    }
     vwire metal4 $riser($net) [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] 0.3
 }
 
@@ -658,19 +668,24 @@ foreach net $riser_nets {
 # Ports and probed nets
 # ----------------------------------------------------------------------------
 
+# each label sits on its riser just below the riser's lowest track
+proc riser_label {net} {
+    global riser riser_taps
+    set y [lindex [lsort -real $riser_taps($net)] 0]
+    box [q [expr {$riser($net) - 0.15}]]um [q [expr {$y - 0.4}]]um \
+        [q [expr {$riser($net) + 0.15}]]um [q [expr {$y - 0.1}]]um
+    label $net c metal4
+}
+
 set index 1
 foreach net $ports {
-    box [q [expr {$riser($net) - 0.15}]]um -3.0um [q [expr {$riser($net) + 0.15}]]um -2.6um
-    label $net c metal4
+    riser_label $net
     port make $index
     incr index
 }
 
 foreach net $probes {
-    set y [lindex [lsort -real $riser_taps($net)] 0]
-    box [q [expr {$riser($net) - 0.15}]]um [q [expr {$y - 0.4}]]um \
-        [q [expr {$riser($net) + 0.15}]]um [q [expr {$y - 0.1}]]um
-    label $net c metal4
+    riser_label $net
 }
 
 # ----------------------------------------------------------------------------
