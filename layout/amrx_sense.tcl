@@ -493,8 +493,8 @@ proc floor_plan {} {
                [list [list - vss vss]]] {vss fb t01}
     row_end
 
-    # input pair, common centroid over three rows, tail beside it; the gain
-    # switches open the first row, so inn stays inside the pair rows
+    # Input pair in common centroid over three rows, tail beside it. The gain
+    # switches open the first row, which keeps inn inside the pair rows.
     foreach pattern {{2 1 1 2} {1 2 2 1} {2 1 1 2}} row {0 1 2} {
         row_begin
         if {$row == 0} {

@@ -18,30 +18,37 @@ the bias at the top. Table 1 lists the rows from the bottom.
 ===== ================================================ ==============================================
 Row   Devices                                          Arrangement
 ===== ================================================ ==============================================
-1, 2  code decoder, gain switches MS00 to MS11         decoder beside the switches it drives
+1, 2  code decoder and its inverters                   sel11 gate, MD10 and MD11 in row 2
 3     tap switches MTAN to MTCP                        one NMOS and PMOS pair a tap
 4     RF1C, RS5 to RS1                                 string from t11 to amm_n, dummy unit each end
 5     RF1A, RF1B                                       string from t01 to t11, dummy unit each end
 6     RF2                                              string from fb to t01, dummy unit each end
 7 - 9 M1, M2 (5-finger pieces), M3 (9-finger pieces)   rows ABBA, BAAB, ABBA, dummy each end, tail at
-                                                       the right
+                                                       the right, gain switches MS00 to MS11 at the
+                                                       start of row 7
 10    M4L, M4R (8-finger pieces)                       ABBA, dummy each end
 11    M5L, M5R (2-finger pieces), M9, M11              ABBA, class-AB pair side by side
 12    M6L, M6R (1 finger), M7L, M7R (2 fingers)        ABBA each
 13    M8, M10, M12, M13                                M8 and M10 in wells of their own, output pair
-14    CC1, CC1A, CC1B, CC2B, CC2A, CC2                 mirrored about the row centre, over row 13
-15    MT1AN to MT2AN, MH1A to MH2B                     compensation switches over their capacitors
+14    CC1, CC1A, CC1B, CC1C, CC2C, CC2B, CC2A, CC2     mirrored about the row centre, over row 13
+15    MT1AN to MT2AN, MH1A to MH2A                     compensation switches over their capacitors
 16    MB0, MB1, MB5, MB12, MB14, MB4, MB8, MB9         bias NMOS
 17    MB2, MB3, MB13, MB7, MB6, MB10, MB11             bias PMOS, MB11 in its own well
 18    RB1                                              rppd 1 um x 72.8 um along the row
 19    RB2                                              rppd 1 um x 84.3 um along the row
 ===== ================================================ ==============================================
 
+Every finger is 10 um wide at most, and a mirrored device has the finger
+width of its reference (amrx_sense_finger_width.rst). The gain, tap and
+compensation switches have one NMOS finger of 10 um and PMOS fingers of
+10 um.
+
 Inside a row each terminal has a Metal3 strap to a Metal4 drop, and every drop
 ends on its net's Metal5 track above the row. The script walks the floor plan
 twice. The first pass only records the nets of each row, and every net met in
-two rows, and every port, gets a Metal4 riser in a channel on the left (45
-risers at a 0.9 um pitch). The second pass draws.
+two rows, every port and every probed net gets a Metal4 riser in a channel on
+the left (48 risers at a 0.9 um pitch). A riser runs only between its lowest
+and highest track. The second pass draws.
 
 The feedback string has 94 units of 2 um x 1.65 um rppd, standing upright at
 a 3 um pitch in three rows, with a dummy unit on vss at both ends of each row.
@@ -54,13 +61,16 @@ end through the net's track.
 
 Each Miller capacitor's top plate (gp, gn or its segment node) rises on a
 TopMetal1 strap to a TopVia1 pad above it, and its bottom plate (out) leaves
-through a Metal5 tab on its right with the Via4 1.4 um from the MiM.
+through a Metal5 tab on its right with the Via4 1.4 um from the MiM. The
+segments CC1C and CC2C are switched in at gain code 00 only
+(amrx_sense_code00_margin.rst).
 
 2 Ports
 -------
 
-Every port is labelled on its Metal4 riser at the bottom edge of the cell, in
-the order of the schematic's .subckt line. Table 2 lists the labels.
+Every port is labelled on its Metal4 riser just below the riser's lowest
+track, in the order of the schematic's .subckt line. Table 2 lists the
+labels.
 
 ============ ======== =====================================================
 Label        Port     Drawn net
@@ -86,77 +96,87 @@ outside it.
 3 Extracted figures
 -------------------
 
-The cell is 156.6 um x 323.1 um. Table 3 gives the figures of the sign-off run
+The cell is 161.9 um x 333.2 um. Table 3 gives the figures of the sign-off run
 of the drawn cell (signoff run signoff/amrx_sense.toml), with the sense_loop
 bench on the extracted cell at the default gain code.
 
 =========================== =========== ===========
 Figure                      Extracted   Schematic
 =========================== =========== ===========
-amrx_sense.area_um2         50661
-amrx_sense.wiring_fF        3012
-sense_loop.pm_deg, tt       62.85       67.25
-sense_loop.pm_deg, slow     64.18       68.79
-sense_loop.pm_deg, fast     60.95       65.07
+amrx_sense.area_um2         53940
+amrx_sense.wiring_fF        3238
+sense_loop.pm_deg, tt       65.21       66.67
+sense_loop.pm_deg, slow     64.89       68.02
+sense_loop.pm_deg, fast     63.31       64.45
 =========================== =========== ===========
 
 The schematic column is the same bench on the schematic without wire loads
 (signoff sim signoff/amrx_sense.toml sense_loop --corner tt,slow,fast
---schematic). The largest wiring loads are on the fold nodes fl and fr (202 fF
-and 201 fF), cs (223 fF), inn (187 fF), gp and gn (175 fF and 158 fF) and out
-(142 fF). The planted fault
-tests/faults/sense_gain_switch_tap.patch drops the margin to -12.28 to
--10.85 deg in the same run.
+--schematic). The largest wiring loads are on cs (231 fF), the fold nodes fl
+and fr (210 fF and 204 fF), gp and gn (198 fF and 186 fF), inn (172 fF) and
+out (137 fF). Most of the load of fl, fr and cs is the coupling between the
+input pair's drain and source stripes and between the fold sinks' stripes
+(fl to cs 61 fF, fl to fr 56 fF), which does not shrink with shorter
+tracks. The planted fault tests/faults/sense_miller_caps.patch drops the
+margin to 22.82 to 24.30 deg in the same run.
 
-Table 4 gives the chain benches on the extracted sense amplifier and the
-extracted biquad, each run alone on one core (signoff sim -j 1
-signoff/amrx.toml BENCH --corner C), beside the same runs with the sense
-amplifier's schematic and the extracted biquad.
+The extracted netlist holds one transistor a finger, 273 against the
+schematic's 86, and 1704 wiring capacitors. Table 4 gives the chain benches
+on the extracted sense amplifier and the extracted biquad.
 
-============================= ====== ========= ======== ========= ========
-Figure                        Corner Extracted Run time Schematic Run time
-============================= ====== ========= ======== ========= ========
-ac gain_db (25 mA)            slow   40.05     713 s    40.03     251 s
-ac f_upper_mhz                slow   6.49               6.28
-loops pm_sense_deg            fast   51.71     163 s    54.43     56 s
-noise noise_uv (row, 85 C)    slow   27.74     175 s    27.75     71 s
-============================= ====== ========= ======== ========= ========
+============================= ====== ========= ============ ============================
+Figure                        Corner Extracted Run time     Command
+============================= ====== ========= ============ ============================
+ac gain_db (25 mA, code 01)   slow   40.11     441 s        signoff sim -j 2
+                                               (864 s CPU)  signoff/amrx.toml ac
+                                                            --corner slow
+ac f_upper_mhz (code 01)      slow   7.67
+loops pm_sense_deg            fast   54.32     318 s        signoff sim -j 1
+                                                            signoff/amrx.toml loops
+                                                            --corner fast
+loops_codes pm_sense_deg,     fast   47.77                  signoff sim -j 2
+code 00                                                     signoff/amrx.toml
+                                                            loops_codes --corner fast
+noise noise_uv (row, 85 C)    slow   26.67     750 s        signoff sim -j 1
+                                                            signoff/amrx.toml noise
+                                                            --corner slow
+============================= ====== ========= ============ ============================
 
-The ac bench gives 39.97 to 40.20 dB from 15 to 35 mA on the extracted cell.
-The extracted netlist holds one transistor a finger, 294 against the
-schematic's 78, and 1628 wiring capacitors, so the chain benches take 2.5 to
-3 times as long. The ber bench at tt (signoff sim signoff/amrx.toml ber
---corner tt, its three records side by side, on the layout before the output
-sink moved beside the output source) took 1198 s against 441 s with the
-schematic, with no bit errors in either.
+The ac bench at slow gives 40.03 to 40.26 dB from 15 to 35 mA at code 01,
+37.10 to 37.90 dB at code 00, 42.94 to 43.11 dB at code 10 and 45.89 to
+46.22 dB at code 11, with upper corners at 25 mA from 7.17 MHz (code 11) to
+8.82 MHz (code 00) and 69.4 to 71.1 dB of attenuation at 80 MHz. The
+noise bench's highest figure over the PA range is 28.42 uV rms (35 mA,
+85 C).
 
-The loops_codes bench at fast (signoff sim -j 3 signoff/amrx.toml loops_codes
---corner fast) gives the sense loop 43.79, 51.71, 53.92 and 57.53 deg at gain
-codes 00 to 11 on the extracted cell, against 47.00, 54.43, 54.45 and
-58.27 deg with the sense amplifier's schematic. The project's row
-pm_sense_gain_codes (45 deg) is therefore missed at code 00, where the noise
-gain is lowest. At tt and slow the extracted cell keeps 45.46 and 46.23 deg
-at code 00 (signoff sim -j 3 signoff/amrx.toml loops_codes --corner
-tt,slow). The same deck, rerun with the wiring capacitors of one group
-of nets taken out of the extracted netlist, gives 45.22 deg at code 00
-without those of fl and fr, 44.84 deg without those of inn and 44.21 deg
-without those of dl. The largest couplings are fl to cs (58 fF), fr to cs
-(28 fF), fl to fr (52 fF) and inn to fl and fr (21 fF and 24 fF). A free
-track and riser place beside every signal net raised code 00 only to
-44.23 deg for 30 % more area, and was not kept.
+The same ac command with --schematic (every block from its schematic) took
+358 s (712 s CPU) and found no operating point in any of its 16 runs, in
+the point deck that sweeps the chain from 25 mA. The schematic netlist of
+the sense amplifier before the code 00 segment fails there in the same
+way.
+
+The loops_codes bench at fast gives the sense loop 47.77, 54.32, 56.43 and
+59.07 deg at gain codes 00 to 11 on the extracted cell. Code 00, where the
+noise gain is lowest, has its own Miller segment (amrx_sense_code00_margin.rst).
+Before it, code 00 had 43.79 deg on the extracted cell and 47.00 deg with the
+sense amplifier's schematic. Wiring capacitors of single groups of nets taken
+out of that extracted netlist gave 45.22 deg without those of fl and fr,
+44.84 deg without those of inn and 44.21 deg without those of dl, and a free
+track and riser place beside every signal net gave 44.23 deg for 30 % more
+area.
 
 4 Failures met
 --------------
 
-Two drawing failures were met and are recorded in their own notes: the straps
-on the 1 um and 0.5 um fingers (amrx_sense_layout_narrow_fingers.rst) and the
-TopMetal1 end over the capacitor pads (amrx_sense_layout_topvia.rst). LVS
-matched and the kit's KLayout deck passed at the first sign-off run.
+Two drawing failures were met at the first drawing and are recorded in their
+own notes: the straps on the 1 um and 0.5 um fingers
+(amrx_sense_layout_narrow_fingers.rst) and the TopMetal1 end over the
+capacitor pads (amrx_sense_layout_topvia.rst). A redraw in fingers of 20 to
+50 um, to cut the device count, lost the loop gain on the schematic because
+the PMOS model fails above 15 um a finger (amrx_sense_finger_width.rst), and
+was not kept. The gain switch slip, the planted fault before, no longer
+converged at slow and was replaced (amrx_sense_layout_fault.rst).
 
 The operating point of the sense_loop bench at slow needs source stepping,
 on the schematic as on the extracted cell, because Newton and gmin stepping
-stop on a singular matrix at nodes inside the string. A first planted fault,
-the capacitor bottom plates dropped to the top-plate net, found no operating
-point at slow once the output sink stood beside the output source, and its
-transient fallback ran for more than 13 minutes. The planted fault is now the
-gain switch slip, whose run converges at every corner.
+stop on a singular matrix at nodes inside the string.
