@@ -537,10 +537,9 @@ proc floor_plan {} {
     set cursor [expr {$cursor + 1.0}]
     mos xm9 sg13_lv_nmos 2 0.5 2 dl vabn sl
     mos xm11 sg13_lv_nmos 2 0.5 2 gp vabn gn
-    row_end
+    set cursor [expr {$cursor + 1.0}]
 
     # mirror and its cascodes
-    row_begin
     mos xm6l_0 sg13_lv_pmos 10 0.5 1 pl dl vdd
     mos xm6r_0 sg13_lv_pmos 10 0.5 1 pr dl vdd
     mos xm6r_1 sg13_lv_pmos 10 0.5 1 pr dl vdd
@@ -607,9 +606,7 @@ proc floor_plan {} {
     mos xmb4 sg13_lv_nmos 10 0.5 1 vbn2 vbn2 nr1
     mos xmb8 sg13_lv_nmos 2 0.5 1 vabn vabn rnm
     mos xmb9 sg13_lv_nmos 1 0.3 1 rnm rnm vss
-    row_end
-
-    row_begin
+    set cursor [expr {$cursor + 1.0}]
     mos xmb2 sg13_lv_pmos 5 1 1 vbp vbp vdd
     mos xmb3 sg13_lv_pmos 5 1 1 vbn2 vbp vdd
     mos xmb13 sg13_lv_pmos 5 1 1 vbn vbp vdd

@@ -25,10 +25,10 @@ bench before and after the change.
 Code Before,      After,       After,
      extracted    schematic    extracted
 ==== ============ ============ ============
-00   43.79        50.92        47.77
-01   51.71        55.28        54.32
-10   53.92        55.69        56.43
-11   57.53        59.48        59.07
+00   43.79        50.92        47.96
+01   51.71        55.28        54.49
+10   53.92        55.69        56.59
+11   57.53        59.48        59.24
 ==== ============ ============ ============
 
 The schematic column is the same bench with --schematic (every block from

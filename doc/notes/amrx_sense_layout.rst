@@ -12,7 +12,7 @@ signoff/amrx.toml simulates the extracted cell in every chain bench.
 1 Floor plan
 ------------
 
-The devices sit in 19 rows, stacked from the code decoder at the bottom to
+The devices sit in 17 rows, stacked from the code decoder at the bottom to
 the bias at the top. Table 1 lists the rows from the bottom.
 
 ===== ================================================ ==============================================
@@ -27,15 +27,14 @@ Row   Devices                                          Arrangement
                                                        the right, gain switches MS00 to MS11 at the
                                                        start of row 7
 10    M4L, M4R (8-finger pieces)                       ABBA, dummy each end
-11    M5L, M5R (2-finger pieces), M9, M11              ABBA, class-AB pair side by side
-12    M6L, M6R (1 finger), M7L, M7R (2 fingers)        ABBA each
-13    M8, M10, M12, M13                                M8 and M10 in wells of their own, output pair
-14    CC1, CC1A, CC1B, CC1C, CC2C, CC2B, CC2A, CC2     mirrored about the row centre, over row 13
-15    MT1AN to MT2AN, MH1A to MH2A                     compensation switches over their capacitors
-16    MB0, MB1, MB5, MB12, MB14, MB4, MB8, MB9         bias NMOS
-17    MB2, MB3, MB13, MB7, MB6, MB10, MB11             bias PMOS, MB11 in its own well
-18    RB1                                              rppd 1 um x 72.8 um along the row
-19    RB2                                              rppd 1 um x 84.3 um along the row
+11    M5L, M5R (2-finger pieces), M9, M11,             ABBA each, class-AB pair between them
+      M6L, M6R (1 finger), M7L, M7R (2 fingers)
+12    M8, M10, M12, M13                                M8 and M10 in wells of their own, output pair
+13    CC1, CC1A, CC1B, CC1C, CC2C, CC2B, CC2A, CC2     mirrored about the row centre, over row 12
+14    MT1AN to MT2AN, MH1A to MH2A                     compensation switches over their capacitors
+15    MB0 to MB14                                      bias NMOS, then PMOS, MB11 in its own well
+16    RB1                                              rppd 1 um x 72.8 um along the row
+17    RB2                                              rppd 1 um x 84.3 um along the row
 ===== ================================================ ==============================================
 
 Every finger is 10 um wide at most, and a mirrored device has the finger
@@ -96,29 +95,29 @@ outside it.
 3 Extracted figures
 -------------------
 
-The cell is 161.9 um x 333.2 um. Table 3 gives the figures of the sign-off run
+The cell is 161.9 um x 298.9 um. Table 3 gives the figures of the sign-off run
 of the drawn cell (signoff run signoff/amrx_sense.toml), with the sense_loop
 bench on the extracted cell at the default gain code.
 
 =========================== =========== ===========
 Figure                      Extracted   Schematic
 =========================== =========== ===========
-amrx_sense.area_um2         53940
-amrx_sense.wiring_fF        3238
-sense_loop.pm_deg, tt       65.21       66.67
-sense_loop.pm_deg, slow     64.89       68.02
-sense_loop.pm_deg, fast     63.31       64.45
+amrx_sense.area_um2         48397
+amrx_sense.wiring_fF        3264
+sense_loop.pm_deg, tt       65.47       66.67
+sense_loop.pm_deg, slow     65.18       68.02
+sense_loop.pm_deg, fast     63.52       64.45
 =========================== =========== ===========
 
 The schematic column is the same bench on the schematic without wire loads
 (signoff sim signoff/amrx_sense.toml sense_loop --corner tt,slow,fast
 --schematic). The largest wiring loads are on cs (231 fF), the fold nodes fl
-and fr (210 fF and 204 fF), gp and gn (198 fF and 186 fF), inn (172 fF) and
+and fr (211 fF and 204 fF), gp and gn (185 fF and 184 fF), inn (172 fF) and
 out (137 fF). Most of the load of fl, fr and cs is the coupling between the
 input pair's drain and source stripes and between the fold sinks' stripes
 (fl to cs 61 fF, fl to fr 56 fF), which does not shrink with shorter
 tracks. The planted fault tests/faults/sense_miller_caps.patch drops the
-margin to 22.82 to 24.30 deg in the same run.
+margin to 23.08 to 24.59 deg in the same run.
 
 The extracted netlist holds one transistor a finger, 273 against the
 schematic's 86, and 1704 wiring capacitors. Table 4 gives the chain benches
@@ -131,14 +130,14 @@ ac gain_db (25 mA, code 01)   slow   40.11     441 s        signoff sim -j 2
                                                (864 s CPU)  signoff/amrx.toml ac
                                                             --corner slow
 ac f_upper_mhz (code 01)      slow   7.67
-loops pm_sense_deg            fast   54.32     318 s        signoff sim -j 1
+loops pm_sense_deg            fast   54.49     184 s        signoff sim -j 1
                                                             signoff/amrx.toml loops
                                                             --corner fast
-loops_codes pm_sense_deg,     fast   47.77                  signoff sim -j 2
-code 00                                                     signoff/amrx.toml
+loops_codes pm_sense_deg,     fast   47.96     147 s        signoff sim -j 2
+code 00                                        (282 s CPU)  signoff/amrx.toml
                                                             loops_codes --corner fast
-noise noise_uv (row, 85 C)    slow   26.67     750 s        signoff sim -j 1
-                                                            signoff/amrx.toml noise
+noise noise_uv (row, 85 C),   slow   26.67     750 s        signoff sim -j 1
+before the row merge                                        signoff/amrx.toml noise
                                                             --corner slow
 ============================= ====== ========= ============ ============================
 
@@ -147,7 +146,9 @@ The ac bench at slow gives 40.03 to 40.26 dB from 15 to 35 mA at code 01,
 46.22 dB at code 11, with upper corners at 25 mA from 7.17 MHz (code 11) to
 8.82 MHz (code 00) and 69.4 to 71.1 dB of attenuation at 80 MHz. The
 noise bench's highest figure over the PA range is 28.42 uV rms (35 mA,
-85 C).
+85 C). The noise run was made on the drawing before the class-AB pair joined
+the mirror row and the two bias rows became one, which left the input pair
+and the string where they were.
 
 The same ac command with --schematic (every block from its schematic) took
 358 s (712 s CPU) and found no operating point in any of its 16 runs, in
@@ -155,8 +156,8 @@ the point deck that sweeps the chain from 25 mA. The schematic netlist of
 the sense amplifier before the code 00 segment fails there in the same
 way.
 
-The loops_codes bench at fast gives the sense loop 47.77, 54.32, 56.43 and
-59.07 deg at gain codes 00 to 11 on the extracted cell. Code 00, where the
+The loops_codes bench at fast gives the sense loop 47.96, 54.49, 56.59 and
+59.24 deg at gain codes 00 to 11 on the extracted cell. Code 00, where the
 noise gain is lowest, has its own Miller segment (amrx_sense_code00_margin.rst).
 Before it, code 00 had 43.79 deg on the extracted cell and 47.00 deg with the
 sense amplifier's schematic. Wiring capacitors of single groups of nets taken

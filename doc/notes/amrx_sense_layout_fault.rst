@@ -11,5 +11,5 @@ corner in the same sign-off run.
 
 The fault is now tests/faults/sense_miller_caps.patch, which draws CC1,
 CC1A, CC2 and CC2A with their top plates on out. It leaves the operating
-point as it is, and the sense_loop bench gives 24.30, 23.58 and 22.82 deg
+point as it is, and the sense_loop bench gives 24.59, 23.88 and 23.08 deg
 at tt, slow and fast in the sign-off run.
