@@ -37,5 +37,5 @@ biquad.
 
 The ac bench at slow on the extracted cell (signoff sim -j 2
 signoff/amrx.toml ac --corner slow) keeps code 00 at 37.10 to 37.90 dB from
-15 to 35 mA, with an upper corner of 8.82 MHz at 25 mA against 7.67 MHz at
+15 to 35 mA, with an upper corner of 8.80 MHz at 25 mA against 7.65 MHz at
 code 01.

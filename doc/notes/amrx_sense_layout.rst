@@ -126,10 +126,10 @@ on the extracted sense amplifier and the extracted biquad.
 ============================= ====== ========= ============ ============================
 Figure                        Corner Extracted Run time     Command
 ============================= ====== ========= ============ ============================
-ac gain_db (25 mA, code 01)   slow   40.11     441 s        signoff sim -j 2
-                                               (864 s CPU)  signoff/amrx.toml ac
+ac gain_db (25 mA, code 01)   slow   40.11     437 s        signoff sim -j 2
+                                               (858 s CPU)  signoff/amrx.toml ac
                                                             --corner slow
-ac f_upper_mhz (code 01)      slow   7.67
+ac f_upper_mhz (code 01)      slow   7.65
 loops pm_sense_deg            fast   54.49     184 s        signoff sim -j 1
                                                             signoff/amrx.toml loops
                                                             --corner fast
@@ -142,9 +142,9 @@ before the row merge                                        signoff/amrx.toml no
 ============================= ====== ========= ============ ============================
 
 The ac bench at slow gives 40.03 to 40.26 dB from 15 to 35 mA at code 01,
-37.10 to 37.90 dB at code 00, 42.94 to 43.11 dB at code 10 and 45.89 to
-46.22 dB at code 11, with upper corners at 25 mA from 7.17 MHz (code 11) to
-8.82 MHz (code 00) and 69.4 to 71.1 dB of attenuation at 80 MHz. The
+37.10 to 37.90 dB at code 00, 42.93 to 43.10 dB at code 10 and 45.89 to
+46.22 dB at code 11, with upper corners at 25 mA from 7.15 MHz (code 11) to
+8.80 MHz (code 00) and 69.2 to 70.9 dB of attenuation at 80 MHz. The
 noise bench's highest figure over the PA range is 28.42 uV rms (35 mA,
 85 C). The noise run was made on the drawing before the class-AB pair joined
 the mirror row and the two bias rows became one, which left the input pair
