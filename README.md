@@ -16,9 +16,9 @@ PA's DC current, so the chain recovers from carrier-on and from load steps in mi
 
 | Block | Source | Function |
 |---|---|---|
-| amrx_sense | xschem/amrx_sense.sch | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), Miller capacitance switched with the code, servo tap on Rf picked by the code |
-| amrx_biquad | spice/amrx_biquad.spice, layout/amrx_biquad.tcl | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator, fc trim by switched capacitor segments; drawn in Magic (doc/amrx_biquad_layout.png) |
-| amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on cap_cmim with its input pair degenerated source to source by a resistance that grows with the gain code, class-AB V-to-I output into the Rf tap, slew boost beyond a dead zone set by its own Vgs/R reference |
+| amrx_sense | xschem/amrx_sense.sch, layout/amrx_sense.tcl | PMOS-input folded cascode with a Miller-compensated class-AB output, gain 14 to 40 in four codes set by rppd Rf/Rg (20 at code 01), Miller capacitance switched with the code (a third segment at code 00 only), servo tap on Rf picked by the code; drawn in Magic (doc/amrx_sense_layout.png) |
+| amrx_biquad | spice/amrx_biquad.spice, layout/amrx_biquad.tcl | two-integrator Gm-C lowpass of amrx_gm units (xschem/amrx_gm.sch) with one amrx_cmfb (xschem/amrx_cmfb.sch) per integrator, fc trim by switched capacitor segments whose bottom plates PMOS ties hold at their top plates when switched out; drawn in Magic (doc/amrx_biquad_layout.png) |
+| amrx_servo | xschem/amrx_servo.sch | Gm-C integrator on cap_cmim with its input pair degenerated source to source by a resistance that grows with the gain code, class-AB V-to-I output into the Rf tap through a 10x mirror with rppd sources, slew boost beyond a dead zone set by its own Vgs/R reference |
 | amrx_slicer | xschem/amrx_slicer.sch | cascoded preamplifier (gain 10) ahead of a positive-feedback hysteresis stage, CMOS output |
 | amrx_bias | xschem/amrx_bias.sch | constant-gm core with start-up, cascoded current outputs, filtered vdd/2 |
 | amrx | spice/amrx.spice | top level: ammeter and the five blocks |
@@ -206,8 +206,8 @@ area table doubles for the blocks that are not drawn. `make plots` draws the dat
 
 The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 (standard library only, except `make plots`, which installs matplotlib from PyPI into a venv under build/) and a Python with the
 klayout module (`$PYTHON_EXE`), GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`.
-`signoff` judges every row of the specification at the tt, slow and fast corners, and DRC, LVS and the extracted CMFB
-loops of the drawn biquad; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Rows that
+`signoff` judges every row of the specification at the tt, slow and fast corners, and DRC, LVS and the extracted loops
+of the drawn biquad and sense amplifier; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Rows that
 are not met yet and parts that are not built yet are listed in signoff/pending, which `make test` prints.
 
 ## 4 Files
@@ -216,13 +216,13 @@ are not met yet and parts that are not built yet are listed in signoff/pending, 
 |---|---|
 | xschem/ | leaf cells as xschem schematics, the reason for each size beside the device |
 | spice/ | the biquad and the top level as hand-written SPICE |
-| layout/ | the Magic script of the biquad core, its GDS fix-up and the picture script; `make layout` writes build/layout/amrx_biquad.gds, and `make picture` writes doc/amrx_biquad_layout.png from it |
-| benches/ | ngspice decks of every bench and their post scripts |
+| layout/ | the Magic scripts of the biquad core and the sense amplifier, their drawing primitives (draw.tcl), the GDS fix-up and the picture script; `make layout` writes build/layout/amrx_biquad.gds and amrx_sense.gds, and `make picture` writes doc/amrx_biquad_layout.png and doc/amrx_sense_layout.png from them |
+| benches/ | ngspice decks of every bench, their post scripts and the commands of the command benches |
 | rtl/ | PRBS-7 source, Miller coder and the decoder miller_check (SystemVerilog) |
 | tb/ | Icarus benches that write the stimulus and decode a sampled rx_out |
 | model/ | the real-number model of the chain and its runner (doc/notes/model_structure.rst); `make model` writes build/sim/amrx_model.vvp |
-| tools/ | loop-gain and settling measurements, the loop break of an extracted biquad, device footprints, and the datasheet's plots |
+| tools/ | loop-gain and settling measurements, the loop break of an extracted biquad, the wiring figures of the extracted biquad, device footprints, and the datasheet's plots |
 | tests/ | tests of every measurement the project writes, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the configurations of the chain and of the drawn biquad, the locked limits and the pending list |
+| signoff/ | the configurations of the chain, the drawn biquad and the drawn sense amplifier, the locked limits and the pending list |
 | crossings/ | the configuration that adds the crossing corners for `make crossings` |
-| doc/ | the datasheet (doc/datasheet.rst), design review table, crossings, design notes, the layout picture and the plots |
+| doc/ | the datasheet (doc/datasheet.rst), design review table, crossings, design notes, the layout pictures and the plots |
