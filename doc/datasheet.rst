@@ -41,15 +41,15 @@ The blocks are listed in the following table.
      - PMOS-input folded-cascode amplifier with an 80-unit rppd feedback
        string, gain 14.1 to 40 in four codes (20 at the default code),
        Miller capacitance switched with the gain code, servo tap on the
-       string chosen by the gain code
+       string chosen by the gain code, drawn in Magic and extracted
    * - amrx_biquad
      - fully differential two-integrator Gm-C lowpass of source-degenerated
        transconductors on cap_cmim, one CMFB loop per integrator, f0 trim
-       by switched capacitor segments, drawn in Magic with 8 um fingers in
-       its tails and pairs and extracted
+       by switched capacitor segments whose bottom plates are held at their
+       top plates when switched out, drawn in Magic and extracted
    * - amrx_servo
      - Gm-C integrator on a floating cap_cmim with a class-AB output into
-       the tap, input degeneration that grows with the gain code, slew boost
+       the tap through a 10x mirror with rppd sources, input degeneration that grows with the gain code, slew boost
        beyond a dead zone set by its own Vgs/R reference, an anti-windup
        clamp and a cascoded bias with a start-up follower, setting the
        100 kHz lower corner
@@ -211,10 +211,11 @@ table unless its row says otherwise.
 
 The sign-off corners are tt (tt, 1.20 V, 27 C, typical passives), slow (ss,
 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Five
-crossings of these ranges were run outside CI on the design of commit
-ff32ade, before the servo's start-up follower, its boost reference and its
-code-selected tap, and were not run again (Block benches at the crossings of
-the ranges).
+crossings of these ranges were run outside CI at gain code 01 on commit
+8bd37a9, with the compacted biquad extracted and the sense amplifier, servo,
+slicer and bias as schematics (Block benches at the crossings of the
+ranges). The sense amplifier's layout and its code 00 segment came later,
+and the crossings were not run on them.
 
 4 Electrical characteristics
 ============================
@@ -790,8 +791,13 @@ the CI run.
 
 .. figure:: amrx_biquad_layout.png
 
-   Figure 4. Layout of the biquad core, drawn by layout/amrx_biquad.tcl
-   (picture from layout/render.py, `make picture`).
+   Figure 4. Layout of the biquad core, 157.7 um x 152.9 um, drawn by
+   layout/amrx_biquad.tcl (picture from layout/render.py, `make picture`).
+
+.. figure:: amrx_sense_layout.png
+
+   Figure 5. Layout of the sense amplifier, 161.9 um x 298.9 um, drawn by
+   layout/amrx_sense.tcl (picture from layout/render.py, `make picture`).
 
 11 Open items
 =============
