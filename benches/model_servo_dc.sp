@@ -40,6 +40,10 @@ vprobe   tap servo_out  0
 
 .control
 set num_threads=1
+* Gmin stepping in steps of 2 rather than 10: with the degenerated output
+* mirror the first point of the falling sweep at slow fell to the transient
+* fallback with the coarser steps.
+option gminfactor=2
 set wr_singlescale
 set wr_vecnames
 
