@@ -38,62 +38,89 @@ the specification is taken at the default codes.
 
 ## 2 Results
 
-The figures below come from the `signoff run` of signoff/amrx.toml in a run of .ci/run on a fresh clone of commit
-3c0f413 with an empty HOME and a copy of the shared specification beside it, on 21 December 2026 (the CI run). The
-whole .ci/run took 1124 s, its `signoff run` of signoff/amrx.toml 875 s for the rows and 173 s for the two faults.
-The biquad is the extracted layout (capacitance only) and the other blocks are schematics with junction areas and
-estimated wire loads. Model rows come from the real-number model with its parameters fitted in the same run. Every
-figure is at the default trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same
-figures as a datasheet.
+The figures below come from a run of .ci/run on a fresh clone of commit abd168a with an empty HOME and a copy of the
+shared specification beside it, on 22 December 2026 (the CI run). The run failed with exit code 2 after 3762 s. Its
+`signoff run` of signoff/amrx.toml took 3430 s for the rows and 299 s for the two faults and ended with SIGNOFF
+FAIL, so `make test` stopped there and the runs of signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not
+made. In every chain bench the biquad and the sense amplifier are the extracted layouts (capacitance only), and the
+servo, slicer and bias are schematics with junction areas and estimated wire loads. Model rows come from the
+real-number model with its parameters fitted in the same run. Every figure is at the default trim codes and 25 mA
+unless the row says otherwise. doc/datasheet.rst gives the same figures as a datasheet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
-| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 3.0 | 3.0 |
-| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 3.5 | 3.5 | 3.5 |
-| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.10 / 39.92 / 39.81 | 40.18 / 40.03 / 39.95 | 40.03 / 39.72 / 39.60 |
-| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 7.59 | 6.28 | 9.01 |
-| attenuation at 80 MHz (dB) | at least 40 | 63.5 | 69.9 | 58.7 |
-| f_lower (own, 25 mA) (kHz) | 70 to 140 | 115.1 | 104.5 | 120.9 |
-| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 22.3 / 24.1 / 26.6 | 22.1 / 24.7 / 27.8 | not a row |
-| noise at the slicer input, 1 kHz to 50 MHz (mVrms) | printed | 3.00 | 2.62 | 3.42 |
+| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 4.5 | 2.0 |
+| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 3.5 | 4.5 | 2.5 |
+| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.21 / 40.03 / 39.93 | 40.26 / 40.11 / 40.03 | 40.17 / 39.86 / 39.74 |
+| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 9.17 | 7.65 | 10.93 |
+| attenuation at 80 MHz (dB) | at least 40 | 63.0 | 70.6 | 57.6 |
+| f_lower (own, 25 mA) (kHz) | 70 to 140 | 117.4 | 105.7 | 123.9 |
+| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 22.2 / 23.7 / 25.7 | 21.9 / 24.1 / 26.7 | not a row |
+| noise_pa_range (own): noise at 15 mA, -20 / 27 / 85 C (uVrms) | at most 30 | 22.5 / 23.8 / 25.3 | 22.6 / 23.9 / 25.6 | not a row |
+| noise_pa_range (own): noise at 35 mA, -20 / 27 / 85 C (uVrms) | at most 30 | 22.4 / 24.5 / 26.7 | 23.8 / 26.2 / 28.4 | not a row |
+| noise at the slicer input, 1 kHz to 50 MHz, model bench (mVrms) | printed | 3.21 | no figure | 3.63 |
 | supply_current (mA) | at most 2.2 | 1.15 | 0.75 | 1.69 |
-| pm_sense / pm_cmfb / pm_servo, loops deck with the extracted biquad (deg) | at least 45 | 56.1 / 80.8 / 83.7 | 57.8 / 80.3 / 83.5 | 54.3 / 81.1 / 83.8 |
-| startup after a 1 / 100 us ramp (us) | at most 10 | 0.06 / 0 | 0.67 / 0 | 0.17 / 0 |
-| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.41 | 0.36 | 0.44 |
-| model_noise (own): model's rms noise over the chain's .noise at V_bq | 0.9 to 1.1 | 1.000 | 1.001 | 0.999 |
-| ber_model_stretch: model, 10,000 bits at 0.3 mV with the chain's noise | 0 (stretch) | 12 | 4 | 48 |
-| model_ber_05 (own): model, 10,000 bits at 0.5 mV with the chain's noise | 0 | 0 | 0 | 0 |
-| model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | 2.5 | 2.5 |
-| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 2.1 | 8.9 |
+| pm_sense / pm_cmfb / pm_servo, loops deck (deg) | at least 45 | 55.9 / 76.2 / 84.0 | 55.9 / 76.1 / 83.8 | 54.5 / 76.1 / 84.1 |
+| startup after a 1 / 100 us ramp (us) | at most 10 | 0.07 / 0 | 0.66 / 0 | 0.17 / 0 |
+| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.57 | no figure | 0.61 |
+| model_noise (own): model's rms noise over the chain's .noise at V_bq | 0.9 to 1.1 | 1.000 | no figure | 1.000 |
+| ber_model_stretch: model, 10,000 bits at 0.3 mV with the chain's noise | 0 (stretch) | 18 | no figure | 82 |
+| model_ber_05 (own): model, 10,000 bits at 0.5 mV with the chain's noise | 0 | 0 | no figure | 0 |
+| model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | no figure | 2.5 |
+| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 4.1 | 2.9 |
 | boost_onset_mv (own): servo alone, lowest V_bq where a boost path conducts, 20 seeds (mV) | at least 104 | 140.6 | 151.6 | 143.9 |
 | sense_loop_gain (own, dB) | at least 40 | 53.0 | 54.0 | 45.2 |
 | sense_tap_gain (own, kohm) | at least 3.5 | 6.18 | 6.71 | 5.62 |
-| sense_pm (own, sense amplifier alone, deg) | at least 45 | 66.8 | 68.3 | 64.6 |
-| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.03 | 0.09 | 0.17 |
+| sense_pm (own, sense amplifier alone, deg) | at least 45 | 65.4 | 65.1 | 63.4 |
+| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.14 (step) | 0.18 (ber) | 2.53 (carrier), missed |
 | slicer_delay / slicer_current (own) | 30 ns / 150 uA | 15.4 ns / 78.2 uA | 18.5 ns | 13.6 ns |
 | slicer_trip / slicer_hysteresis (own, 40 seeds at tt) | at most 4.5 / at least 1 mV | worst 2.76 / smallest 1.72 | | |
 | ber_mismatch: worst of 20 seeds, two samples | 0 | 0 and 0 | | |
+| cmfb_phase_margin: biquad alone, signoff/amrx_biquad.toml (deg) | at least 45 | not run | not run | not run |
+| integrator_wiring / pn_coupling (own): biquad alone, signoff/amrx_biquad.toml (fF) | at most 150 / 10 | not run | | |
+| sense_loop_phase_margin: sense amplifier alone, signoff/amrx_sense.toml (deg) | at least 45 | not run | not run | not run |
 
-In the CI run the servo bench ran its 20 mismatch seeds at tt only. The boost_onset_mv row runs them at every corner
-from commit 2e0b11d, and `signoff sim signoff/amrx.toml servo` on that commit gave the slow and fast figures of the table
-(60 runs, worst seed 5 at every corner; servo and bias schematics).
+The verdict of signoff/amrx.toml was SIGNOFF FAIL, with 40 of its 48 rows met and one of its two faults caught.
+The rows that it missed or could not judge are the following.
+
+- gain_code_00 at 15 mA: 38.13 dB at tt and 38.61 dB at fast against at most 38 dB. The row is on the pending list.
+- op_point_carrier at fast: V_bq moved 2.53 mV in the transient from the carrier bench's operating point, against
+  at most 1 mV.
+- servo_range_low and servo_range_high: at slow and code 01 the sweep up from 25 mA lost its operating point after
+  41.7 mA (38.3 mV across the ammeter), where Newton, gmin and source stepping failed. The bench gave no figure
+  there, so signoff judged neither row.
+- model_gain, model_noise, model_ber_05 and model_recovery: at slow the model bench's servo_dc deck found its
+  operating point only through ngspice's transient fallback, which the bench refuses. The bench gave no figure at
+  slow, so signoff judged none of the model's rows, and the stretch row ber_model_stretch was not measured either.
+
+signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not run, so the CI run has no verdict on the drawn biquad
+and sense amplifier alone, and no figure of their DRC, LVS, area, loop margins or wiring. The stretch upper corner
+was met at every corner. The stretch model row at 0.3 mV was missed at tt and fast. signoff noted that an operating
+point of the sense bench at slow, codes 00 and 10, came only from ngspice's transient fallback, so the sense phase
+margins of those two points may rest on an unsettled node.
 
 The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down), with the trips from
-dc sweeps of a probe at the slicer input. The worst seeds were 6 (3.75 mV) and 22 (3.45 mV), and their ber
+dc sweeps of a probe at the slicer input. The worst seeds were 12 (3.45 mV) and 25 (4.05 mV), and their ber
 transients decoded every bit. The decision margin of the worst seed, the smallest level of the 0.5 mV pattern at the
-slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 8.46 mV for seed 6 and
-8.65 mV for seed 22.
+slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 8.74 mV for seed 12 and
+8.40 mV for seed 25.
 
-The drawn biquad (signoff/amrx_biquad.toml) is DRC clean and matches its schematic in LVS in the same CI run. Its
-CMFB loops, simulated on the extracted netlist with the real servo and slicer as loads, have 82.6, 81.8 and 83.2 deg
-of phase margin at tt, slow and fast (SIGNOFF PASS). The layout covers 0.091 mm2 (CELL.area_um2 91065) and adds 4.63 pF of wiring capacitance. The planted faults are
-tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors cut to a tenth, aimed at sense_pm),
-tests/faults/servo_pair_finger_width.patch (one servo input device drawn 10 um wide instead of 20 um, aimed at the
-model's model_ber_05) and tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate on the wrong net in the layout
-script, aimed at cmfb_phase_margin). The faults check caught all three in the CI run. The verdict of
-signoff/amrx.toml was SIGNOFF OPEN: the one failing item, gain_code_00 at 15 mA, is on the pending list. The stretch
-upper corner was met at every corner, and the stretch model row at 0.3 mV was missed at every corner.
+Four faults are planted: tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors drawn at a
+tenth of their length in its layout script, aimed at sense_pm) and tests/faults/servo_pair_finger_width.patch (one
+servo input device drawn 10 um wide instead of 20 um, aimed at the model's model_ber_05) in signoff/amrx.toml,
+tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate on the wrong net in the biquad's layout script, aimed at
+cmfb_phase_margin) in signoff/amrx_biquad.toml, and tests/faults/sense_miller_caps.patch (four of the sense
+amplifier's Miller capacitors drawn with their top plates on out, aimed at sense_loop_phase_margin) in
+signoff/amrx_sense.toml. In the CI run the faults check of signoff/amrx.toml caught sense_miller_decimal and failed
+on servo_pair_finger_width, because model_ber_05 had no figure at slow without the fault either. The other two
+faults were not run.
+
+The drawn biquad and sense amplifier take their areas from signoff's CELL.area_um2 in the runs of their own
+configurations, which the CI run did not reach, so it gives no drawn area. The blocks that are not drawn are
+estimated from their device footprints (`make area` on commit abd168a) doubled: about 0.058 mm2 for the servo and
+0.015 mm2 for the slicer, bias and ammeter together, against 0.020 mm2 for the servo and 0.025 mm2 for the sense
+amplifier, slicer, bias and ammeter together in the area budget (doc/datasheet.rst, section 9).
 
 ### 2.1 Gain codes
 
@@ -111,43 +138,46 @@ The following table gives the string at each code.
 | 11 | 2 | 40 (32.0 dB) | 46 dB | 58 | 11 |
 
 The servo_range bench sweeps the PA current at each code from 25 mA down and up and gives the lowest and highest
-ammeter drop at which V_bq stays within 5 mV of its value at 25 mA. Its sweep ends at 8 and 52 mV, so a figure of
-8.1 or 52.0 mV means that the servo held the DC over the whole sweep. The following table gives the drop held at
-each code and corner in the CI run, against 11 to 47 mV asked.
+ammeter drop at which V_bq stays within 5 mV of its value at 25 mA. Its sweep ends at about 8 and 52 mV, so a
+figure at those ends means that the servo held the DC over the whole sweep. The following table gives the drop held
+at each code and corner in the CI run, against 11 to 47 mV asked.
 
 | Code | tt (mV) | slow (mV) | fast (mV) |
 |---|---|---|---|
 | 00 | 8.1 to 51.9 | 8.1 to 51.9 | 8.0 to 51.9 |
-| 01 | 8.1 to 52.0 | 8.1 to 51.9 | 8.0 to 52.0 |
+| 01 | 8.1 to 52.0 | no figure, point lost above 38.3 mV | 8.0 to 52.0 |
 | 10 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 52.0 |
-| 11 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 48.0 |
+| 11 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 47.7 |
 
 The own rows on the gain codes gave the following figures in the same run. The margins in the chain come from the
-loops deck with the sense loop alone (bench loops_codes), on the extracted biquad.
+loops deck with the sense loop alone (bench loops_codes).
 
 | Figure | Corner | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|---|
-| chain gain at 1 MHz, 15 / 35 mA (dB), ac | tt | 38.02 / 36.88 | 40.10 / 39.81 | 42.99 / 42.71 | 46.18 / 45.68 |
-| | slow | 37.79 / 37.00 | 40.18 / 39.95 | 43.04 / 42.92 | 46.14 / 45.81 |
-| | fast | 38.47 / 36.70 | 40.03 / 39.60 | 42.91 / 42.49 | 46.24 / 45.43 |
-| f_lower, 15 / 35 mA (kHz), ac | tt | 102.9 / 115.1 | 107.3 / 115.6 | 117.6 / 114.4 | 122.2 / 110.2 |
-| | slow | 93.1 / 104.6 | 96.2 / 111.0 | 104.2 / 113.4 | 110.4 / 108.4 |
-| | fast | 108.3 / 121.1 | 114.4 / 117.2 | 126.2 / 112.2 | 130.2 / 102.2 |
-| upper corner at slow (MHz), ac | slow | 7.23 | 6.28 | 6.23 | 5.80 |
-| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 49.0 / 50.3 / 46.9 | 56.1 / 57.8 / 54.3 | 55.2 / 56.0 / 54.3 | 58.5 / 59.0 / 58.1 |
-| sense phase margin (deg), sense | tt / slow / fast | 54.8 / 57.6 / 51.4 | 66.8 / 68.3 / 64.6 | 69.1 / 70.0 / 67.4 | 71.7 / 71.8 / 70.4 |
+| chain gain at 1 MHz, 15 / 35 mA (dB), ac | tt | 38.13 / 37.00 | 40.21 / 39.93 | 43.10 / 42.83 | 46.30 / 45.79 |
+| | slow | 37.90 / 37.10 | 40.26 / 40.03 | 43.10 / 42.93 | 46.22 / 45.89 |
+| | fast | 38.61 / 36.83 | 40.17 / 39.74 | 43.05 / 42.63 | 46.38 / 45.57 |
+| f_lower, 15 / 35 mA (kHz), ac | tt | 105.5 / 117.4 | 109.6 / 117.9 | 119.9 / 117.1 | 124.7 / 113.0 |
+| | slow | 95.2 / 106.2 | 97.6 / 112.1 | 105.0 / 113.6 | 111.5 / 110.2 |
+| | fast | 111.6 / 124.2 | 117.4 / 120.3 | 129.7 / 115.4 | 133.6 / 104.4 |
+| upper corner at slow (MHz), ac | slow | 8.80 | 7.65 | 7.49 | 7.15 |
+| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 49.2 / 49.5 / 48.0 | 55.9 / 55.9 / 54.5 | 57.5 / 56.9 / 56.6 | 59.6 / 59.4 / 59.2 |
+| sense phase margin (deg), sense | tt / slow / fast | 54.9 / 56.9 / 52.2 | 65.4 / 65.1 / 63.4 | 69.5 / 68.8 / 68.1 | 70.5 / 70.6 / 69.8 |
 
-Code 00 at 15 mA misses its own row by 0.02 dB at tt and 0.47 dB at fast: its tap stands at 0.14 to 0.16 V, where the
-servo's sink cascode has under 50 mV (doc/notes/amrx_servo_sink_low_tap.rst, signoff/pending). At code 11 with 40 mA
-and at code 00 with 12 mA the ber bench decoded all 127 bits at tt. Codes 10 and 11 switch out part of the Miller
-capacitance through transmission gates, so the sense loop's crossover stays near its code 01 value
-(doc/notes/amrx_sense_gain_code_compensation.rst).
+Code 00 at 15 mA misses its own row by 0.13 dB at tt and 0.61 dB at fast: its tap stands at 0.14 to 0.16 V, where
+the servo's sink cascode has under 50 mV (doc/notes/amrx_servo_sink_low_tap.rst, signoff/pending). At code 11 with
+40 mA and at code 00 with 12 mA the ber bench decoded all 127 bits at tt. Codes 10 and 11 switch out part of the
+Miller capacitance through transmission gates, so the sense loop's crossover stays near its code 01 value
+(doc/notes/amrx_sense_gain_code_compensation.rst). Code 00, whose noise gain is the lowest, switches in a third
+segment of 0.115 pF a side, because on the drawn cell its higher crossover lost phase to the fold nodes and the
+wiring (doc/notes/amrx_sense_code00_margin.rst).
 
 ### 2.2 Corner codes
 
 fc_trim switches capacitor segments of both integrators to vss through 2u/0.13u NMOS switches from a thermometer
-decode. The following f0 figures come from the schematic biquad at tt in the ac bench on commit edf4b9f
-(doc/notes/amrx_biquad_fc_trim.rst).
+decode, and a 2u/0.13u PMOS tie driven by the same enable holds a switched-off segment's bottom plate at its own top
+plate. The following f0 figures come from the schematic biquad, before the ties, at tt in the ac bench on commit
+edf4b9f (doc/notes/amrx_biquad_fc_trim.rst).
 
 | Code | Units per side, integrator 1 / 2 | f0 (MHz) | Step |
 |---|---|---|---|
@@ -156,9 +186,10 @@ decode. The following f0 figures come from the schematic biquad at tt in the ac 
 | 10 | 19 / 16 | 9.46 | +15.5 % |
 | 11 | 17 / 13 | 10.65 | +30.0 % |
 
-On the extracted biquad the steps are about half as large (-7.8, +9.0 and +15.2 % at tt), because the wiring adds
-fixed capacitance and the bottom-plate tracks of a switched-off segment keep it partly in circuit
-(doc/notes/amrx_biquad_trim_bottom_plate.rst).
+The ties take less than one percent of f0 from these steps (doc/notes/amrx_biquad_compaction.rst). On the extracted
+biquad the tune bench of the CI run gave steps of -13.8, +14.4 and +27.7 % at tt. A switched-off segment drops out
+because both of its plates sit at one node, and its switch and tie sit beside it, so its bottom plate runs beside no
+other segment.
 
 ### 2.3 Corner tuning
 
@@ -167,24 +198,24 @@ tt and code 01, with ties going to code 01. f0 is the frequency at which the biq
 90 degrees more than at 1 kHz. The biquad is simulated alone, driven from vcm through 0.5 kohm of rppd (the sense
 amplifier's output resistance), with the servo and slicer inputs as its load. The target is simulated again in every
 run, from a copy of the corner's header with the typical models, temperature and supply. The following figures come
-from the CI run (extracted biquad).
+from the CI run (extracted biquad, schematic servo, slicer and bias).
 
 | Corner | f0, code 00 / 01 / 10 / 11 (MHz) | Target (MHz) | Code | f0 error |
 |---|---|---|---|---|
-| tt | 5.696 / 6.167 / 6.713 / 7.081 | 6.167 | 01 | 0 % |
-| slow | 4.784 / 5.210 / 5.701 / 6.040 | 6.167 | 11 | -2.1 % |
-| fast | 6.713 / 7.224 / 7.815 / 8.205 | 6.167 | 00 | +8.9 % |
+| tt | 6.780 / 7.866 / 9.000 / 10.044 | 7.866 | 01 | 0 % |
+| slow | 5.630 / 6.562 / 7.541 / 8.454 | 7.866 | 10 | -4.1 % |
+| fast | 8.094 / 9.338 / 10.628 / 11.797 | 7.866 | 00 | +2.9 % |
 
 The project's row tuned_f0 holds the error within 10 % at every corner.
 
 ### 2.4 Plots
 
 The datasheet's plots are written by tools/plots.py from the records of a signoff run (`make plots RUN=path`); the
-committed PNGs were drawn from the CI run's folder. Figure 1 (doc/plot_gain.png) is the chain's gain from the ammeter
-drop to the slicer input at 25 mA and the default codes at tt, slow and fast (ac bench, extracted biquad). Figure 2
-(doc/plot_step.png) is V_bq and rx_out around the two 10 mA steps at tt (step bench, extracted biquad). Figure 3
-(doc/plot_ber.png) is the model's bit errors in 2,000 bits against the step size at tt with noise injected (model
-bench).
+committed PNGs were drawn from the CI run's folder of signoff/amrx.toml. Figure 1 (doc/plot_gain.png) is the chain's
+gain from the ammeter drop to the slicer input at 25 mA and the default codes at tt, slow and fast (ac bench,
+extracted biquad and sense amplifier). Figure 2 (doc/plot_step.png) is V_bq and rx_out around the two 10 mA steps at
+tt (step bench, extracted biquad and sense amplifier). Figure 3 (doc/plot_ber.png) is the model's bit errors in
+2,000 bits against the step size at tt with noise injected (model bench).
 
 ![Figure 1: chain gain at tt, slow and fast](doc/plot_gain.png)
 
