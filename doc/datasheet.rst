@@ -40,8 +40,9 @@ The blocks are listed in the following table.
    * - amrx_sense
      - PMOS-input folded-cascode amplifier with an 80-unit rppd feedback
        string, gain 14.1 to 40 in four codes (20 at the default code),
-       Miller capacitance switched with the gain code, servo tap on the
-       string chosen by the gain code, drawn in Magic and extracted
+       Miller capacitance switched with the gain code (a third segment at
+       code 00 only), servo tap on the string chosen by the gain code, drawn
+       in Magic and extracted
    * - amrx_biquad
      - fully differential two-integrator Gm-C lowpass of source-degenerated
        transconductors on cap_cmim, one CMFB loop per integrator, f0 trim
@@ -49,10 +50,10 @@ The blocks are listed in the following table.
        top plates when switched out, drawn in Magic and extracted
    * - amrx_servo
      - Gm-C integrator on a floating cap_cmim with a class-AB output into
-       the tap through a 10x mirror with rppd sources, input degeneration that grows with the gain code, slew boost
-       beyond a dead zone set by its own Vgs/R reference, an anti-windup
-       clamp and a cascoded bias with a start-up follower, setting the
-       100 kHz lower corner
+       the tap through a 10x mirror with rppd sources, input degeneration
+       that grows with the gain code, slew boost beyond a dead zone set by
+       its own Vgs/R reference, an anti-windup clamp and a cascoded bias
+       with a start-up follower, setting the 100 kHz lower corner
    * - amrx_slicer
      - cascoded preamplifier with a gain of about 10 ahead of a
        positive-feedback hysteresis stage, CMOS output
@@ -118,30 +119,32 @@ table.
      - 37 dB
      - 25
      - 9.7
-     - 8.0 to 52.0 mV
+     - 8.1 to 51.9 mV
    * - 01
      - 40 dB (default)
      - 25
      - 13.75
-     - 8.0 to 52.0 mV
+     - 8.1 to 52.0 mV at tt and fast, no figure at slow
    * - 10
      - 43 dB
      - 40
      - 14.1
-     - 8.0 to 52.0 mV
+     - 8.1 to 52.0 mV
    * - 11
      - 46 dB
      - 58
      - 11
-     - 8.0 to 52.0 mV, 8.0 to 48.0 mV at fast
+     - 8.1 to 52.0 mV, 8.0 to 47.7 mV at fast
 
 The held drop comes from the servo_range bench of the CI run (section 4),
-with schematic blocks and the extracted biquad. The bench sweeps the PA
-current at each code from 25 mA down and up and gives the lowest and highest
-ammeter drop at which V_bq stays within 5 mV of its value at 25 mA. Its sweep
-ends at 8 and 52 mV, and every code held the DC over the whole sweep at tt,
-slow and fast, except code 11 at fast, which held it up to 48.0 mV. The
-specification asks for 11 to 47 mV.
+with the extracted biquad and sense amplifier and the schematic servo,
+slicer and bias. The bench sweeps the PA current at each code from 25 mA
+down and up and gives the lowest and highest ammeter drop at which V_bq
+stays within 5 mV of its value at 25 mA. Its sweep ends at about 8 and
+52 mV. Every code held the DC over the whole sweep at tt, slow and fast,
+except code 11 at fast, which held it up to 47.7 mV, and code 01 at slow,
+where the sweep up lost its operating point after 38.3 mV and the bench gave
+no figure. The specification asks for 11 to 47 mV.
 
 The f0 codes select the steps of the following table.
 
@@ -153,23 +156,24 @@ The f0 codes select the steps of the following table.
      - f0 step, extracted
    * - 00
      - -14.7 %
-     - -7.6 %
+     - -13.8 %
    * - 01
      - 0 (default)
      - 0 (default)
    * - 10
      - +15.5 %
-     - +8.8 %
+     - +14.4 %
    * - 11
      - +30.0 %
-     - +14.8 %
+     - +27.7 %
 
 The schematic steps come from the ac bench at tt on the schematic biquad on
-commit edf4b9f (fc trim segments). The extracted steps come from the tune
-bench of the CI run at tt (section 8). They are about half as large, because
-the wiring adds fixed capacitance and the bottom-plate tracks of a
-switched-off segment keep it partly in circuit (fc trim range of the drawn
-biquad).
+commit edf4b9f, before the bottom-plate ties (fc trim segments). The ties
+take less than one percent of f0 from them (Compaction of the drawn biquad).
+The extracted steps come from the tune bench of the CI run at tt
+(section 8). A switched-off segment drops out of circuit because its tie
+holds its bottom plate at its own top plate, and its switch and tie sit
+beside it, so its bottom plate runs beside no other segment.
 
 3 Operating conditions
 ======================
@@ -220,20 +224,28 @@ and the crossings were not run on them.
 4 Electrical characteristics
 ============================
 
-The figures below come from the `signoff run` of signoff/amrx.toml in one
-run of .ci/run on a fresh clone of commit 3c0f413 with an empty HOME and a
-copy of the shared specification beside it, on 21 December 2026 (the CI
-run). In that run the biquad core is the extracted layout (capacitance
-only), and the sense amplifier, servo, slicer and bias are schematics with
-junction areas and estimated wire loads. The view column says which:
-extracted marks a bench that holds the extracted biquad, schematic a block
-simulated alone from its schematic, and model the real-number model with
-parameters fitted in the same run. The sense bench holds the sense amplifier
-with the extracted biquad as its load and the servo replaced by a sink. The
-slicer bench holds the slicer alone, and the servo bench holds the servo
-with its bias alone. Every figure is at the default trim codes and 25 mA
-unless the conditions say otherwise. Typical is the tt corner, and worst is
-the worst of tt, slow and fast, with the corner named.
+The figures below come from one run of .ci/run on a fresh clone of commit
+abd168a with an empty HOME and a copy of the shared specification beside it,
+on 22 December 2026 (the CI run). The run took 3762 s and failed. Its
+`signoff run` of signoff/amrx.toml took 3430 s for the rows and 299 s for the
+faults and ended with SIGNOFF FAIL, so the runs of signoff/amrx_biquad.toml
+and signoff/amrx_sense.toml that follow it in `make test` were not made, and
+their rows have no figure. In the chain benches the biquad core and the
+sense amplifier are the extracted layouts (capacitance only), and the servo,
+slicer and bias are schematics with junction areas and estimated wire loads.
+The view column says which: extracted marks a bench that holds the extracted
+biquad and sense amplifier, schematic a block simulated alone from its
+schematic, and model the real-number model with parameters fitted in the
+same run. The sense bench holds the extracted sense amplifier with the
+extracted biquad as its load and the servo replaced by a sink, and the tune
+bench holds the extracted biquad with the schematic servo, slicer and bias.
+The slicer bench holds the slicer alone, and the servo bench holds the servo
+with its bias alone. The ac and noise benches start their decks from the
+point that a sweep of the PA current reaches from 25 mA (Operating point of
+the ac bench at gain code 11, Operating point of the noise bench over the PA
+range). Every figure is at the default trim codes and 25 mA unless the
+conditions say otherwise. Typical is the tt corner, and worst is the worst
+of tt, slow and fast, with the corner named.
 
 The rows of the specification are given in the following table.
 
@@ -263,37 +275,37 @@ The rows of the specification are given in the following table.
      - up and down, worse of the two
      - at most 15 us
      - 2.0 us
-     - 3.0 us (slow and fast)
+     - 4.5 us (slow)
      - extracted
    * - Passband gain at 1 MHz
      - PA 15, 25 and 35 mA
      - 37 to 43 dB
-     - 39.92 dB
-     - 39.60 dB (fast, 35 mA), 40.18 dB (slow, 15 mA)
+     - 40.03 dB
+     - 39.74 dB (fast, 35 mA), 40.26 dB (slow, 15 mA)
      - extracted
    * - Upper -3 dB corner
      - 
      - at least 4 MHz
-     - 7.59 MHz
-     - 6.28 MHz (slow)
+     - 9.17 MHz
+     - 7.65 MHz (slow)
      - extracted
    * - Upper -3 dB corner, stretch
      - 
      - at least 6 MHz
-     - 7.59 MHz
-     - 6.28 MHz (slow)
+     - 9.17 MHz
+     - 7.65 MHz (slow)
      - extracted
    * - Attenuation at 80 MHz below the passband
      - 
      - at least 40 dB
-     - 63.5 dB
-     - 58.7 dB (fast)
+     - 63.0 dB
+     - 57.6 dB (fast)
      - extracted
    * - Input-referred noise, 100 kHz to 4 MHz
      - tt and slow, -20, 27 and 85 C
      - at most 30 uVrms
-     - 24.1 uVrms
-     - 27.8 uVrms (slow, 85 C)
+     - 23.7 uVrms
+     - 26.7 uVrms (slow, 85 C)
      - extracted
    * - Supply current
      - tt, mean over the ber record
@@ -304,51 +316,62 @@ The rows of the specification are given in the following table.
    * - Phase margin, sense loop in the chain
      - 
      - at least 45 deg
-     - 56.1 deg
-     - 54.3 deg (fast)
+     - 55.9 deg
+     - 54.5 deg (fast)
      - extracted
    * - Phase margin, CMFB loops in the chain
      - worse of the two
      - at least 45 deg
-     - 80.8 deg
-     - 80.3 deg (slow)
+     - 76.2 deg
+     - 76.1 deg (fast)
      - extracted
    * - Phase margin, CMFB loops, biquad alone
      - real loads, signoff/amrx_biquad.toml
      - at least 45 deg
-     - 82.6 deg
-     - 81.8 deg (slow)
+     - not run
+     - not run in the CI run
+     - extracted
+   * - Phase margin, sense loop, amplifier alone
+     - string, biquad input, tap sink, signoff/amrx_sense.toml
+     - at least 45 deg
+     - not run
+     - not run in the CI run
      - extracted
    * - Phase margin, servo loop
      - 
      - at least 45 deg
-     - 83.7 deg
-     - 83.5 deg (slow)
+     - 84.0 deg
+     - 83.8 deg (slow)
      - extracted
    * - Bias start-up
      - supply ramp of 1 and 100 us
      - at most 10 us
-     - 0.06 us (1 us ramp)
-     - 0.67 us (slow, 1 us ramp), 0 at every corner with 100 us
+     - 0.07 us (1 us ramp)
+     - 0.66 us (slow, 1 us ramp), 0 at every corner with 100 us
      - extracted
    * - Model against transistors, gain at 1 MHz
      - same corner
      - at most 1 dB
-     - 0.41 dB
-     - 0.44 dB (fast)
+     - 0.57 dB
+     - 0.61 dB (fast), no figure at slow, row not judged
      - model
    * - Bit errors in 10,000 bits at 0.3 mV, stretch
      - chain's noise, worst slicer seed, noise seed 1
      - 0
-     - 12
-     - 48 (fast), missed at every corner
+     - 18
+     - 82 (fast), no figure at slow
      - model
 
 The phase margins in the chain come from the loops deck, which opens the
-CMFB loops in the netlist that signoff supplies, here the extracted biquad
-(Loops deck on the extracted biquad). The margin of the biquad alone comes
-from the run of signoff/amrx_biquad.toml, with the real servo and slicer as
-its loads.
+CMFB loops in the netlist that signoff supplies, here with the extracted
+biquad and sense amplifier (Loops deck on the extracted biquad). The margins
+of the drawn cells alone come from signoff/amrx_biquad.toml, with the real
+servo and slicer as the biquad's loads, and from signoff/amrx_sense.toml, on
+the sense amplifier with its string, the biquad's input as its load and the
+tap held by a sink. The CI run reached neither. The model rows have no
+figure at slow, where the model bench's servo_dc deck found its operating
+point only through ngspice's transient fallback, which the bench refuses, so
+signoff judged none of the model's rows.
 
 The project's own rows are given in the following table. They hold the
 design to its budgets and show that each bench's operating point is a DC
@@ -367,50 +390,50 @@ solution.
    * - Lower -3 dB corner
      - PA 25 mA
      - 70 to 140 kHz
-     - 115.1 kHz
-     - 104.5 kHz (slow), 120.9 kHz (fast)
+     - 117.4 kHz
+     - 105.7 kHz (slow), 123.9 kHz (fast)
      - extracted
    * - Lower -3 dB corner at every gain code
      - PA 15 and 35 mA
      - 70 to 140 kHz
-     - 102.9 to 122.2 kHz
-     - 93.1 kHz (slow, code 00, 15 mA), 130.2 kHz (fast, code 11, 15 mA)
+     - 105.5 to 124.7 kHz
+     - 95.2 kHz (slow, code 00, 15 mA), 133.6 kHz (fast, code 11, 15 mA)
      - extracted
    * - Gain at 1 MHz, code 00
      - PA 15 and 35 mA
      - 36 to 38 dB
-     - 38.02 dB (15 mA), 36.88 dB (35 mA)
-     - 38.47 dB (fast, 15 mA), missed at tt and fast
+     - 38.13 dB (15 mA), 37.00 dB (35 mA)
+     - 38.61 dB (fast, 15 mA), missed at tt and fast
      - extracted
    * - Gain at 1 MHz, code 01
      - PA 15 and 35 mA
      - 39 to 41 dB
-     - 40.10 dB (15 mA), 39.81 dB (35 mA)
-     - 39.60 dB (fast, 35 mA)
+     - 40.21 dB (15 mA), 39.93 dB (35 mA)
+     - 39.74 dB (fast, 35 mA)
      - extracted
    * - Gain at 1 MHz, code 10
      - PA 15 and 35 mA
      - 42 to 44 dB
-     - 42.99 dB (15 mA), 42.71 dB (35 mA)
-     - 42.49 dB (fast, 35 mA)
+     - 43.10 dB (15 mA), 42.83 dB (35 mA)
+     - 42.63 dB (fast, 35 mA)
      - extracted
    * - Gain at 1 MHz, code 11
      - PA 15 and 35 mA
      - 45 to 47 dB
-     - 46.18 dB (15 mA), 45.68 dB (35 mA)
-     - 45.43 dB (fast, 35 mA)
+     - 46.30 dB (15 mA), 45.79 dB (35 mA)
+     - 45.57 dB (fast, 35 mA)
      - extracted
    * - Lowest ammeter drop held by the servo
      - every gain code, V_bq within 5 mV
      - at most 11 mV
      - 8.08 mV
-     - 8.09 mV (slow)
+     - 8.09 mV (slow), no figure at slow and code 01, row not judged
      - extracted
    * - Highest ammeter drop held by the servo
      - every gain code, V_bq within 5 mV
      - at least 47 mV
      - 51.89 mV (code 00)
-     - 47.97 mV (fast, code 11)
+     - 47.75 mV (fast, code 11), no figure at slow and code 01, row not judged
      - extracted
    * - Bit errors in one PRBS-7 sequence, code 11
      - tt, PA 40 mA
@@ -428,13 +451,19 @@ solution.
      - 0 to 25 mA, servo from its limit
      - at most 15 us
      - 3.5 us
-     - 3.5 us (every corner)
+     - 4.5 us (slow)
+     - extracted
+   * - Input-referred noise over the PA range
+     - PA 15 and 35 mA, tt and slow, -20, 27 and 85 C
+     - at most 30 uVrms
+     - 23.8 uVrms (15 mA), 24.5 uVrms (35 mA)
+     - 28.4 uVrms (slow, 85 C, 35 mA)
      - extracted
    * - Noise at the slicer input, 1 kHz to 50 MHz
-     - printed, no limit
+     - printed, no limit, model bench
      - 
-     - 3.00 mVrms
-     - 3.42 mVrms (fast)
+     - 3.21 mVrms
+     - 3.63 mVrms (fast), no figure at slow
      - extracted
    * - Sense loop gain at 1 kHz
      - servo replaced by a sink
@@ -445,20 +474,20 @@ solution.
    * - Sense loop phase margin, alone
      - servo replaced by a sink
      - at least 45 deg
-     - 66.8 deg
-     - 64.6 deg (fast)
+     - 65.4 deg
+     - 63.4 deg (fast)
      - extracted
    * - Sense loop phase margin, alone, every gain code
      - servo replaced by a sink
      - at least 45 deg
-     - 54.8 deg (code 00) to 71.7 deg (code 11)
-     - 51.4 deg (fast, code 00)
+     - 54.9 deg (code 00) to 70.5 deg (code 11)
+     - 52.2 deg (fast, code 00)
      - extracted
    * - Sense loop phase margin in the chain, every gain code
      - loops deck with that loop alone
      - at least 45 deg
-     - 49.0 deg (code 00) to 58.5 deg (code 11)
-     - 46.9 deg (fast, code 00)
+     - 49.2 deg (code 00) to 59.6 deg (code 11)
+     - 48.0 deg (fast, code 00)
      - extracted
    * - Output rise per current sunk from the tap
      - 
@@ -470,19 +499,19 @@ solution.
      - slow
      - at least 4 MHz
      - 
-     - 5.80 MHz (code 11)
+     - 7.15 MHz (code 11)
      - extracted
    * - V_bq drift from each bench's point
      - ac, noise, loops, ber, step, carrier
      - at most 1 mV
-     - 0.03 mV (step)
-     - 0.17 mV (fast, step)
+     - 0.14 mV (step)
+     - 2.53 mV (fast, carrier), missed
      - extracted
    * - Slew-boost onset
      - servo alone, worst of 20 mismatch seeds
      - at least 104 mV
      - 140.6 mV
-     - 151.6 mV (slow), 143.9 mV (fast), see below
+     - 151.6 mV (slow), 143.9 mV (fast)
      - schematic
    * - Slicer worse trip from zero
      - alone, 40 mismatch seeds
@@ -517,26 +546,38 @@ solution.
    * - Model noise over the chain's noise at V_bq
      - 200 us quiet record, 1 kHz to 50 MHz
      - 0.9 to 1.1
-     - 0.9996
-     - 1.0006 (slow), 0.9992 (fast)
+     - 0.9999
+     - 1.0000 (fast), no figure at slow, row not judged
      - model
    * - Model bit errors in 10,000 bits at 0.5 mV
      - chain's noise, worst slicer seed, noise seed 1
      - 0
      - 0
-     - 0 (every corner)
+     - 0 (fast), no figure at slow, row not judged
      - model
    * - Model first correct bit after a 10 mA step
      - 
      - at most 15 us
      - 2.5 us
-     - 2.5 us (every corner)
+     - 2.5 us (fast), no figure at slow, row not judged
      - model
    * - Biquad f0 after the corner search
      - from f0 at tt, code 01
      - at most 10 %
      - 0 %
-     - 8.9 % (fast)
+     - 4.1 % (slow)
+     - extracted
+   * - Integrator node wiring, worst of v1p, v1n, outp, outn
+     - biquad alone, signoff/amrx_biquad.toml
+     - at most 150 fF
+     - not run
+     - not run in the CI run
+     - extracted
+   * - Coupling between a p net and an n net, worst pair
+     - biquad alone, signoff/amrx_biquad.toml
+     - at most 10 fF
+     - not run
+     - not run in the CI run
      - extracted
 
 The slew-boost onset is the lowest V_bq, with the servo's integrator held at
@@ -544,16 +585,28 @@ zero, at which a boost switch carries 1 % of its largest current. Its limit
 is 1.3 times the largest data peak at gain code 11 (Slew-boost threshold of
 the servo, section 3). The dead zone is set by the servo's own Vgs/R
 reference rather than by the constant-gm bias, so it follows neither the
-bias current nor the resistor spread. The CI run ran its 20 seeds at tt
-only. The row runs them at every corner from commit 2e0b11d, and
-`signoff sim signoff/amrx.toml servo` on that commit gave the slow and fast
-figures of the table (worst seed 5 at every corner).
+bias current nor the resistor spread. Seed 5 was the worst at every corner.
 
-Gain code 00 misses its row at 15 mA by 0.02 dB at tt and by 0.47 dB at fast.
-Its tap stands at 0.14 to 0.16 V there, where the servo's sink cascode has
-under 50 mV, and the sink's output conductance raises the gain (Servo sink
-at the low tap of gain code 00). The stretch row at 0.3 mV is missed at every
-corner (section 7). Both are open items (section 11).
+The noise over the PA range is highest at slow, 85 C and 35 mA, where the
+servo sources its largest current into the tap. The sources of the servo's
+10x output mirror are degenerated by rppd (R31, R32), which cuts the noise
+that the mirror passes to the tap (Servo output noise at the top of the PA
+range).
+
+Gain code 00 misses its row at 15 mA by 0.13 dB at tt and by 0.61 dB at
+fast. Its tap stands at 0.14 to 0.16 V there, where the servo's sink cascode
+has under 50 mV, and the sink's output conductance raises the gain (Servo
+sink at the low tap of gain code 00). The stretch row at 0.3 mV is missed at
+tt and fast (section 7). Both are open items (section 11).
+
+The CI run also missed the V_bq drift row at fast, where V_bq moved 2.53 mV
+in the carrier bench's transient from its operating point. The servo_range
+bench at slow and code 01 lost its operating point in the sweep up after
+41.7 mA (38.3 mV), where Newton, gmin and source stepping failed, so signoff
+judged neither servo_range row. signoff noted that an operating point of the
+sense bench at slow, codes 00 and 10, came only from ngspice's transient
+fallback, so those two margins may rest on an unsettled node. None of these
+is on the pending list.
 
 5 Decision margin over mismatch
 ===============================
@@ -565,7 +618,8 @@ V_bq. The seed with the largest trip distance, max(V_up - V_bq, V_bq -
 V_down), then runs the ber transient. The decision margin is the smallest
 level of the 0.5 mV pattern at the slicer input over the decoder's sampling
 instants of that transient, less the trip distance. The CI run gave the
-following figures (extracted biquad, other blocks schematic).
+following figures (extracted biquad and sense amplifier, schematic servo,
+slicer and bias).
 
 .. list-table::
    :header-rows: 1
@@ -578,15 +632,15 @@ following figures (extracted biquad, other blocks schematic).
      - Bit errors
    * - 1
      - 1 to 20
-     - 6
-     - 3.75 mV
-     - 8.46 mV
+     - 12
+     - 3.45 mV
+     - 8.74 mV
      - 0
    * - 2
      - 21 to 40
-     - 22
-     - 3.45 mV
-     - 8.65 mV
+     - 25
+     - 4.05 mV
+     - 8.40 mV
      - 0
 
 6 Supply current
@@ -594,9 +648,9 @@ following figures (extracted biquad, other blocks schematic).
 
 The supply current is the mean of i(vdd) over the ber record, with the PA
 at 25 mA, the ripple and the data pattern. It was 1.15 mA at tt, 0.75 mA at
-slow and 1.69 mA at fast in the CI run (extracted biquad, other blocks
-schematic). At tt it was 1.20 mA at code 11 with 40 mA and 1.16 mA at code
-00 with 12 mA in the same run. The specification bounds it at 2.2 mA at the
+slow and 1.69 mA at fast in the CI run (extracted biquad and sense
+amplifier, schematic servo, slicer and bias). At tt it was 1.20 mA at code
+11 with 40 mA and 1.16 mA at code 00 with 12 mA in the same run. The specification bounds it at 2.2 mA at the
 typical corner. The slicer alone draws 78.2 uA at tt, its bias input
 excluded.
 
@@ -620,9 +674,11 @@ chain's .noise density at V_bq from 1 kHz to 30 MHz, with the servo loop
 and the sources of every block included (Real-number model of the chain,
 section 4, and Model noise: white densities at 1 MHz, and the fit's scale).
 The model's slicer takes the trip points of the worst of the slicer bench's
-40 mismatch seeds, which was seed 39 at every corner of the CI run (+2.775
-and +1.075 mV at tt). The following table gives the model's figures from the
-CI run.
+40 mismatch seeds, which was seed 39 at tt and fast in the CI run (+2.775
+and +1.075 mV at tt). At slow the bench stopped at its servo_dc deck, whose
+operating point came only from ngspice's transient fallback, which the bench
+refuses, so the model has no figure there and signoff judged none of its
+rows. The following table gives the model's figures from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -632,46 +688,46 @@ CI run.
      - slow
      - fast
    * - Chain gain at 1 MHz, transistors (extracted)
-     - 39.92 dB
      - 40.03 dB
-     - 39.72 dB
+     - no figure
+     - 39.86 dB
    * - Model gain at 1 MHz
-     - 39.51 dB
-     - 39.67 dB
-     - 39.29 dB
+     - 39.46 dB
+     - no figure
+     - 39.25 dB
    * - Gain error (limit 1 dB)
-     - 0.41 dB
-     - 0.36 dB
-     - 0.44 dB
+     - 0.57 dB
+     - no figure
+     - 0.61 dB
    * - Chain noise at V_bq, 1 kHz to 50 MHz (extracted)
-     - 3.00 mVrms
-     - 2.62 mVrms
-     - 3.42 mVrms
+     - 3.21 mVrms
+     - no figure
+     - 3.63 mVrms
    * - Model noise at V_bq, 200 us quiet record
-     - 3.00 mVrms
-     - 2.63 mVrms
-     - 3.42 mVrms
+     - 3.21 mVrms
+     - no figure
+     - 3.63 mVrms
    * - Model noise over chain noise (limit 0.9 to 1.1)
-     - 0.9996
-     - 1.0006
-     - 0.9992
+     - 0.9999
+     - no figure
+     - 1.0000
    * - Bit errors in 10,000 bits at 0.3 mV, noise (stretch)
-     - 12
-     - 4
-     - 48
+     - 18
+     - no figure
+     - 82
    * - Bit errors in 10,000 bits at 0.5 mV, noise
      - 0
-     - 0
+     - no figure
      - 0
    * - First correct bit after a 10 mA step
      - 2.5 us
-     - 2.5 us
+     - no figure
      - 2.5 us
 
-At tt the model with noise made 432 errors in 2,000 bits at 0.1 mV, 41 at
-0.2 mV, 3 at 0.3 mV and none at 0.4 and 0.5 mV (Figure 3).
+At tt the model with noise made 477 errors in 2,000 bits at 0.1 mV, 55 at
+0.2 mV, 4 at 0.3 mV and none at 0.4 and 0.5 mV (Figure 3).
 
-The stretch row at 0.3 mV is missed at every corner. Seed 39's offset of
+The stretch row at 0.3 mV is missed at tt and fast. Seed 39's offset of
 about 1.9 mV brings one of its trip points closer to the short Miller level.
 Trades on the model alone put the need at about 30 % less noise density at
 V_bq, or 20 % less with a slicer of half the offset spread (Model bit errors
@@ -679,7 +735,7 @@ at 0.3 mV: noise against trip distance). They were run before the
 code-selected servo tap lengthened the string above the tap and raised the
 chain's noise at V_bq by about 14 %, and were not run again.
 
-The model reads about 0.4 dB low at 1 MHz because its servo is a pure
+The model reads about 0.6 dB low at 1 MHz because its servo is a pure
 integrator, while the servo's output stage has a pole near 2 MHz that peaks
 the chain's gain there.
 
@@ -689,8 +745,9 @@ the chain's gain there.
 The tune bench searches the fc_trim codes at each corner for the one that
 brings the extracted biquad's f0 closest to its f0 at tt and code 01, which
 it simulates again in the same run. f0 is the frequency at which the
-biquad's output lags its input by 90 degrees more than at 1 kHz. The CI run
-chose the following codes.
+biquad's output lags its input by 90 degrees more than at 1 kHz. The bench
+holds the extracted biquad with the schematic servo, slicer and bias as its
+loads. The CI run chose the following codes.
 
 .. list-table::
    :header-rows: 1
@@ -701,35 +758,38 @@ chose the following codes.
      - Code chosen
      - f0 error
    * - tt
-     - 5.70 / 6.17 / 6.71 / 7.08 MHz
-     - 6.17 MHz
+     - 6.78 / 7.87 / 9.00 / 10.04 MHz
+     - 7.87 MHz
      - 01
      - 0 %
    * - slow
-     - 4.78 / 5.21 / 5.70 / 6.04 MHz
-     - 6.17 MHz
-     - 11
-     - -2.1 %
+     - 5.63 / 6.56 / 7.54 / 8.45 MHz
+     - 7.87 MHz
+     - 10
+     - -4.1 %
    * - fast
-     - 6.71 / 7.22 / 7.81 / 8.21 MHz
-     - 6.17 MHz
+     - 8.09 / 9.34 / 10.63 / 11.80 MHz
+     - 7.87 MHz
      - 00
-     - +8.9 %
+     - +2.9 %
 
-On the extracted biquad the code steps are about half of the schematic's,
-because the bottom-plate tracks of a switched-off segment keep part of it in
-circuit (fc trim range of the drawn biquad), so the fast corner keeps about
-1 % of margin.
+The extracted code steps at tt are -13.8, +14.4 and +27.7 %, close to the
+schematic's, because an off segment's bottom plate is held at its own top
+plate and runs beside no other segment (Compaction of the drawn biquad). The
+worst error, 4.1 % at slow, leaves 5.9 % to the row's limit.
 
 9 Area
 ======
 
-The area of the drawn biquad comes from signoff's run of
-signoff/amrx_biquad.toml in the CI run, in which its layout is DRC clean and
-matches its schematic in LVS (120 devices and 10 ports). The other blocks are not drawn. Their figures
-are estimates: the sum of their device footprints from the netlists of the
-CI run (`make area`, tools/device_area.py), doubled to allow for spacing and
-wiring. The doubling is an assumption, not a measurement.
+The areas of the drawn biquad and sense amplifier are signoff's
+CELL.area_um2 from the runs of signoff/amrx_biquad.toml and
+signoff/amrx_sense.toml, which also check DRC and LVS. The CI run did not
+reach those runs, so the table gives no drawn area and no total from it. The
+other blocks are not drawn. Their figures are estimates: the sum of their
+device footprints from their netlists (`make area` on commit abd168a,
+tools/device_area.py), doubled to allow for spacing and wiring. The doubling
+is an assumption, not a measurement. The budgets are those of the
+architecture (amrx architecture, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -740,70 +800,92 @@ wiring. The doubling is an assumption, not a measurement.
      - Source
      - Budget
    * - amrx_biquad with its CMFB and capacitors
-     - 0.0096 mm2
-     - 0.091 mm2
-     - drawn, signoff
+     - 
+     - no figure
+     - drawn, signoff/amrx_biquad.toml not run
      - 0.025 mm2
    * - amrx_servo
-     - 0.0290 mm2
+     - 0.0292 mm2
      - 0.058 mm2
      - estimate
      - 0.020 mm2
-   * - amrx_sense, amrx_slicer, amrx_bias, ammeter
-     - 0.0121 mm2
-     - 0.024 mm2
+   * - amrx_sense
+     - 
+     - no figure
+     - drawn, signoff/amrx_sense.toml not run
+     - 
+   * - amrx_slicer
+     - 0.0009 mm2
+     - 0.0018 mm2
      - estimate
+     - 
+   * - amrx_bias
+     - 0.0065 mm2
+     - 0.0129 mm2
+     - estimate
+     - 
+   * - ammeter
+     - 0.00005 mm2
+     - 0.0001 mm2
+     - estimate
+     - 
+   * - amrx_sense, amrx_slicer, amrx_bias, ammeter
+     - 
+     - 0.0148 mm2 without amrx_sense
+     - drawn and estimate
      - 0.025 mm2
    * - total
      - 
-     - 0.173 mm2
+     - no figure
      - drawn and estimate
      - 0.07 mm2
 
-The drawn biquad is more than three times its budget, because its device rows and
-capacitor arrays were placed for matching and symmetry and have not been
-compacted, and the 8 um fingers of its tails and pairs made its rows taller
-(Finger count of the drawn biquad). The servo's 14.4 pF integrating
-capacitor and its 4 pF of common-mode compensation make up about half of the
-servo's footprints, and its long mirror devices and the rppd segments of its
-input degeneration most of the rest.
+The servo's estimate alone is nearly three times its budget. Its 14.4 pF
+integrating capacitor and its 4 pF of common-mode compensation make up about
+half of its footprints, and its long mirror devices and the rppd segments of
+its input degeneration and output mirror most of the rest. The sense
+amplifier keeps every finger at 10 um or less, because the kit's PMOS model
+gives under half the current per micron above about 15 um a finger, so its
+wide input pairs, tail and fold sinks are drawn in many fingers (Wide
+single-finger devices).
 
 10 Curves
 =========
 
-The figures are drawn by tools/plots.py (`make plots`) from the records of
-the CI run.
+The plots are drawn by tools/plots.py (`make plots`) from the records of
+the CI run's signoff/amrx.toml, and the layout pictures by layout/render.py
+(`make picture`) from the GDS that `make layout` writes on commit abd168a.
 
 .. figure:: plot_gain.png
 
    Figure 1. Gain from the ammeter drop to the slicer input at 25 mA and the
-   default codes, at tt, slow and fast (ac bench, extracted biquad).
+   default codes, at tt, slow and fast (CI run, ac bench, extracted biquad
+   and sense amplifier).
 
 .. figure:: plot_step.png
 
    Figure 2. V_bq and rx_out around the +10 mA and -10 mA PA steps at tt
-   (step bench, extracted biquad).
+   (CI run, step bench, extracted biquad and sense amplifier).
 
 .. figure:: plot_ber.png
 
    Figure 3. Bit errors in 2,000 bits against the data step, with the
-   chain's noise injected, at tt (model bench, model).
+   chain's noise injected, at tt (CI run, model bench, model).
 
 .. figure:: amrx_biquad_layout.png
 
-   Figure 4. Layout of the biquad core, 157.7 um x 152.9 um, drawn by
-   layout/amrx_biquad.tcl (picture from layout/render.py, `make picture`).
+   Figure 4. Layout of the biquad core, drawn by layout/amrx_biquad.tcl.
 
 .. figure:: amrx_sense_layout.png
 
-   Figure 5. Layout of the sense amplifier, 161.9 um x 298.9 um, drawn by
-   layout/amrx_sense.tcl (picture from layout/render.py, `make picture`).
+   Figure 5. Layout of the sense amplifier, drawn by layout/amrx_sense.tcl.
 
 11 Open items
 =============
 
 Rows and parts that are not met are listed in signoff/pending, which CI
-prints. In the CI run they were the following.
+prints. On commit abd168a they are the following, with the CI run's figures
+where it gave them.
 
 .. list-table::
    :header-rows: 1
@@ -812,57 +894,85 @@ prints. In the CI run they were the following.
    * - Item
      - Status
    * - Gain at code 00 and 15 mA
-     - The gain is 38.02 dB at tt and 38.47 dB at fast against at most
-       38 dB. It is the one failing row of the CI run, whose verdict on
-       signoff/amrx.toml was SIGNOFF OPEN. The tap of
-       code 00 stands at 0.14 to 0.16 V, where the servo's sink cascode has
-       under 50 mV and about 33 uS of output conductance. A sink without its
-       cascode (39.34 dB), a lower R8 (38.12 dB at fast, with f_lower at
-       80 kHz) and a lower gain tap for code 00 (38.41 dB at fast) were
-       tried in the ac bench at code 00 (Servo sink at the low tap of gain
-       code 00).
+     - The gain is 38.13 dB at tt and 38.61 dB at fast in the CI run,
+       against at most 38 dB. The tap of code 00 stands at 0.14 to 0.16 V,
+       where the servo's sink cascode has under 50 mV and about 33 uS of
+       output conductance. A sink without its cascode (39.34 dB), a lower
+       R8 (38.12 dB at fast, with f_lower at 80 kHz) and a lower gain tap
+       for code 00 (38.41 dB at fast) were tried in the ac bench at code 00
+       (Servo sink at the low tap of gain code 00).
    * - Model bit errors at 0.3 mV, stretch
      - The row is printed and gates nothing. With the chain's own noise the
-       model makes 12, 4 and 48 errors in 10,000 bits at tt, slow and fast,
-       where the chain's noise at the slicer input is 3.00, 2.62 and
-       3.42 mVrms. At the worst seed's trips the row needs about 30 % less
-       noise density, or 20 % less with a slicer of half the offset spread
-       (Model bit errors at 0.3 mV: noise against trip distance).
+       model makes 18 and 82 errors in 10,000 bits at tt and fast in the CI
+       run, where the chain's noise at the slicer input is 3.21 and
+       3.63 mVrms, and gives no figure at slow. At the worst seed's trips
+       the row needs about 30 % less noise density, or 20 % less with a
+       slicer of half the offset spread (Model bit errors at 0.3 mV: noise
+       against trip distance).
    * - Lower corner at the crossings
      - The servo's lower corner follows the passives' RC and the
-       temperature. It is 60.3 kHz at ss, 85 C, 1.08 V and 35 mA, up to
-       179.0 kHz at ff, -20 C, 1.32 V with bcs passives and up to 143.9 kHz
+       temperature. It is 69.8 kHz at ss, 85 C, 1.08 V and 35 mA, up to
+       179.2 kHz at ff, -20 C, 1.32 V with bcs passives and up to 148.5 kHz
        at tt with bcs passives, against 70 to 140 kHz. The row holds at the
-       three CI corners. The crossings ran on the design of commit ff32ade
-       and were not run again (Block benches at the crossings of the ranges).
-   * - Stretch upper corner at the crossings
-     - 5.52 MHz at ss, 85 C, 1.08 V on the extracted core, against 6 MHz,
-       from the same crossing runs of commit ff32ade, not run again.
-   * - Loops bench at ff, -20 C
-     - The loops bench found no operating point at ff, -20 C, 1.32 V with
-       bcs passives, where the ac bench converged, so there is no phase
-       margin there. This is from the same crossing runs of commit ff32ade,
-       not run again.
+       three CI corners. The crossings ran on commit 8bd37a9, with the
+       extracted biquad and the sense amplifier, servo, slicer and bias as
+       schematics (Block benches at the crossings of the ranges).
+   * - Loops bench at ss, 85 C
+     - The loops bench lost its operating point at ss, 85 C, 1.08 V with
+       wcs passives in its later ac runs, where dynamic and true gmin
+       stepping failed, so the chain's loop margins have no figure there.
+       At ff, -20 C, 1.32 V, where it found no point before, it gives 54.8,
+       73.2 and 83.4 deg for the sense, CMFB and servo loops. These figures
+       come from the same crossing runs of commit 8bd37a9.
    * - Servo output conductance
      - 5.8 to 8.6 uS at the 15 mA tap (0.21 to 0.25 V) and up to 70 uS at
        0.15 V on the schematic servo, against a budget of 5 uS, because its
        sink cascode cannot saturate below about 0.27 V. No row reads it, and
        the gain rows at 15 mA are met at codes 01, 10 and 11.
-   * - Biquad area
-     - The drawn biquad covers 0.091 mm2 with its 8 um fingers (0.082 mm2
-       before them) against the
-       0.025 mm2 of the area budget. Its device rows and capacitor arrays are
-       not compacted yet (Finger count of the drawn biquad).
-   * - Biquad wiring
-     - The extracted biquad carries 4.63 pF of wiring in all (4.86 pF before
-       the 8 um fingers). The 0.29 to 0.55 pF on its integrator nodes,
-       measured before that change, lowered the upper corner at tt from 9.2
-       to 7.1 MHz (Wiring load of the drawn biquad).
-   * - Sense amplifier layout
-     - The sense amplifier is not drawn yet, so its own signoff
-       configuration with locked limits and its sense_loop bench do not
-       exist, and every chain row runs on its schematic with estimated wire
-       loads.
-   * - Sense amplifier layout fault
-     - The planted fault in the sense amplifier's layout script is not
-       built, because that script does not exist yet.
+   * - Servo area
+     - The servo is not drawn. Its device footprints are 0.0292 mm2, about
+       0.058 mm2 with spacing and wiring, against the 0.020 mm2 of the area
+       budget (section 9). The receiver's total has no figure from the CI
+       run, because the areas of the drawn cells come from runs that it did
+       not reach.
+   * - Sense amplifier area
+     - The drawn sense amplifier and the slicer, bias and ammeter share
+       0.025 mm2 of the area budget, of which the slicer, bias and ammeter
+       are estimated to take 0.0148 mm2. The kit's PMOS model gives under
+       half the current per micron above about 15 um a finger, so every
+       finger stays at 10 um or less, and the 300 um input pairs, the 135 um
+       tail and the 160 um fold sinks take most of the cell's transistors
+       (Wide single-finger devices, Sense amplifier layout). The CI run
+       gives no drawn area (section 9).
+
+The CI run also failed on the following items, which signoff/pending does
+not list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Status
+   * - V_bq drift in the carrier bench
+     - V_bq moved 2.53 mV at fast in the transient from the carrier bench's
+       operating point, against at most 1 mV (row op_point_carrier).
+   * - Servo range at slow and code 01
+     - The servo_range deck lost its operating point in the sweep up after
+       41.7 mA (38.3 mV), where Newton, gmin and source stepping failed, so
+       signoff judged neither servo_range_low nor servo_range_high.
+   * - Model at slow
+     - The model bench's servo_dc deck found its operating point at slow
+       only through ngspice's transient fallback, which the bench refuses,
+       so model_gain, model_noise, model_ber_05 and model_recovery were not
+       judged and the stretch row was not measured.
+   * - Planted fault servo_pair_finger_width
+     - signoff failed the fault, because its row model_ber_05 fails without
+       it too (no figure at slow), so it can catch nothing. The other fault
+       of signoff/amrx.toml, sense_miller_decimal, was caught.
+   * - Drawn biquad and sense amplifier
+     - signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not run,
+       because `make test` stops at the first configuration that fails. Their
+       DRC, LVS, area, loop margins, wiring rows and the planted faults
+       biquad_cmfb_gate and sense_miller_caps have no result from the CI
+       run.
