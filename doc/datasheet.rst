@@ -353,7 +353,7 @@ The rows of the specification are given in the following table.
      - same corner
      - at most 1 dB
      - 0.57 dB
-     - 0.61 dB (fast), no figure at slow, row not judged
+     - 0.61 dB (fast), no figure at slow, row in error
      - model
    * - Bit errors in 10,000 bits at 0.3 mV, stretch
      - chain's noise, worst slicer seed, noise seed 1
@@ -371,7 +371,7 @@ the sense amplifier with its string, the biquad's input as its load and the
 tap held by a sink. The CI run reached neither. The model rows have no
 figure at slow, where the model bench's servo_dc deck found its operating
 point only through ngspice's transient fallback, which the bench refuses, so
-signoff judged none of the model's rows.
+signoff gave the model's rows an error and left its stretch row unmeasured.
 
 The project's own rows are given in the following table. They hold the
 design to its budgets and show that each bench's operating point is a DC
@@ -427,13 +427,13 @@ solution.
      - every gain code, V_bq within 5 mV
      - at most 11 mV
      - 8.08 mV
-     - 8.09 mV (slow), no figure at slow and code 01, row not judged
+     - 8.09 mV (slow), no figure at slow and code 01, row in error
      - extracted
    * - Highest ammeter drop held by the servo
      - every gain code, V_bq within 5 mV
      - at least 47 mV
      - 51.89 mV (code 00)
-     - 47.75 mV (fast, code 11), no figure at slow and code 01, row not judged
+     - 47.75 mV (fast, code 11), no figure at slow and code 01, row in error
      - extracted
    * - Bit errors in one PRBS-7 sequence, code 11
      - tt, PA 40 mA
@@ -547,19 +547,19 @@ solution.
      - 200 us quiet record, 1 kHz to 50 MHz
      - 0.9 to 1.1
      - 0.9999
-     - 1.0000 (fast), no figure at slow, row not judged
+     - 1.0000 (fast), no figure at slow, row in error
      - model
    * - Model bit errors in 10,000 bits at 0.5 mV
      - chain's noise, worst slicer seed, noise seed 1
      - 0
      - 0
-     - 0 (fast), no figure at slow, row not judged
+     - 0 (fast), no figure at slow, row in error
      - model
    * - Model first correct bit after a 10 mA step
      - 
      - at most 15 us
      - 2.5 us
-     - 2.5 us (fast), no figure at slow, row not judged
+     - 2.5 us (fast), no figure at slow, row in error
      - model
    * - Biquad f0 after the corner search
      - from f0 at tt, code 01
@@ -602,11 +602,11 @@ tt and fast (section 7). Both are open items (section 11).
 The CI run also missed the V_bq drift row at fast, where V_bq moved 2.53 mV
 in the carrier bench's transient from its operating point. The servo_range
 bench at slow and code 01 lost its operating point in the sweep up after
-41.7 mA (38.3 mV), where Newton, gmin and source stepping failed, so signoff
-judged neither servo_range row. signoff noted that an operating point of the
-sense bench at slow, codes 00 and 10, came only from ngspice's transient
-fallback, so those two margins may rest on an unsettled node. None of these
-is on the pending list.
+41.7 mA (38.3 mV), where Newton, gmin and source stepping failed, so
+signoff gave both servo_range rows an error. signoff noted that an operating
+point of the sense bench at slow, codes 00 and 10, came only from ngspice's
+transient fallback, so those two margins may rest on an unsettled node. None
+of these is on the pending list.
 
 5 Decision margin over mismatch
 ===============================
@@ -677,8 +677,8 @@ The model's slicer takes the trip points of the worst of the slicer bench's
 40 mismatch seeds, which was seed 39 at tt and fast in the CI run (+2.775
 and +1.075 mV at tt). At slow the bench stopped at its servo_dc deck, whose
 operating point came only from ngspice's transient fallback, which the bench
-refuses, so the model has no figure there and signoff judged none of its
-rows. The following table gives the model's figures from the CI run.
+refuses, so the model has no figure there. The following table gives the
+model's figures from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -960,12 +960,12 @@ not list.
    * - Servo range at slow and code 01
      - The servo_range deck lost its operating point in the sweep up after
        41.7 mA (38.3 mV), where Newton, gmin and source stepping failed, so
-       signoff judged neither servo_range_low nor servo_range_high.
+       signoff gave servo_range_low and servo_range_high an error.
    * - Model at slow
      - The model bench's servo_dc deck found its operating point at slow
        only through ngspice's transient fallback, which the bench refuses,
-       so model_gain, model_noise, model_ber_05 and model_recovery were not
-       judged and the stretch row was not measured.
+       so signoff gave model_gain, model_noise, model_ber_05 and
+       model_recovery an error and left the stretch row unmeasured.
    * - Planted fault servo_pair_finger_width
      - signoff failed the fault, because its row model_ber_05 fails without
        it too (no figure at slow), so it can catch nothing. The other fault

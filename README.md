@@ -89,10 +89,10 @@ The rows that it missed or could not judge are the following.
   at most 1 mV.
 - servo_range_low and servo_range_high: at slow and code 01 the sweep up from 25 mA lost its operating point after
   41.7 mA (38.3 mV across the ammeter), where Newton, gmin and source stepping failed. The bench gave no figure
-  there, so signoff judged neither row.
+  there, and signoff gave both rows an error.
 - model_gain, model_noise, model_ber_05 and model_recovery: at slow the model bench's servo_dc deck found its
   operating point only through ngspice's transient fallback, which the bench refuses. The bench gave no figure at
-  slow, so signoff judged none of the model's rows, and the stretch row ber_model_stretch was not measured either.
+  slow, and signoff gave each of those rows an error and left the stretch row ber_model_stretch unmeasured.
 
 signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not run, so the CI run has no verdict on the drawn biquad
 and sense amplifier alone, and no figure of their DRC, LVS, area, loop margins or wiring. The stretch upper corner
