@@ -606,7 +606,7 @@ bench at slow and code 01 lost its operating point in the sweep up after
 signoff gave both servo_range rows an error. signoff noted that an operating
 point of the sense bench at slow, codes 00 and 10, came only from ngspice's
 transient fallback, so those two margins may rest on an unsettled node. None
-of these is on the pending list.
+of these was on the pending list of commit abd168a.
 
 5 Decision margin over mismatch
 ===============================
@@ -945,8 +945,8 @@ where it gave them.
        (Wide single-finger devices, Sense amplifier layout). The CI run
        gives no drawn area (section 9).
 
-The CI run also failed on the following items, which signoff/pending does
-not list.
+The CI run also failed on the following items, which the pending list of
+commit abd168a did not hold.
 
 .. list-table::
    :header-rows: 1
@@ -965,7 +965,9 @@ not list.
      - The model bench's servo_dc deck found its operating point at slow
        only through ngspice's transient fallback, which the bench refuses,
        so signoff gave model_gain, model_noise, model_ber_05 and
-       model_recovery an error and left the stretch row unmeasured.
+       model_recovery an error and left the stretch row unmeasured. The
+       deck now steps gmin by factors of 2 (Model bench's servo sweep at
+       slow), a change that came after the CI run.
    * - Planted fault servo_pair_finger_width
      - signoff failed the fault, because its row model_ber_05 fails without
        it too (no figure at slow), so it can catch nothing. The other fault
