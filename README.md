@@ -92,7 +92,8 @@ The rows that it missed or could not judge are the following.
   there, and signoff gave both rows an error.
 - model_gain, model_noise, model_ber_05 and model_recovery: at slow the model bench's servo_dc deck found its
   operating point only through ngspice's transient fallback, which the bench refuses. The bench gave no figure at
-  slow, and signoff gave each of those rows an error and left the stretch row ber_model_stretch unmeasured.
+  slow, and signoff gave each of those rows an error and left the stretch row ber_model_stretch unmeasured. The deck
+  now steps gmin by factors of 2 (doc/notes/bench_model_servo_dc_gmin.rst), a change made after the CI run.
 
 signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not run, so the CI run has no verdict on the drawn biquad
 and sense amplifier alone, and no figure of their DRC, LVS, area, loop margins or wiring. The stretch upper corner
