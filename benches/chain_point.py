@@ -8,7 +8,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from deck import BenchError, run_in  # noqa: E402
+from deck import BenchError, figures, run_in, supplied  # noqa: E402
 from loops import with_parameters  # noqa: E402
 
 POINT_DECK = "benches/chain_point.sp"
@@ -63,3 +63,15 @@ def swept_start(directory, files, header):
     point = os.path.join(directory, "point")
     run_in(point, dict(files, **{"run.sp": deck(POINT_DECK, header)}))
     return last_point_nodeset(os.path.join(point, "point_nodes.txt"))
+
+
+def swept_bench(name, names):
+    """Runs the chain deck `name` in the run folder from the swept point and
+    prints its named figures."""
+    directory = os.environ["SIGNOFF_DIR"]
+    header, cells = supplied()
+    files = {"header.spice": header, "cells.spice": cells + "\n"}
+    nodeset = swept_start(directory, files, header)
+    output = run_in(directory, dict(files, **{"nodeset.inc": nodeset, "run.sp": deck(name, header)}))
+    for figure, value in figures(output, names).items():
+        print(f"{figure} = {value:.6g}")
