@@ -20,12 +20,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI  := build/stim/ber.inc build/stim/step.inc build/stim/carrier.inc
 DECODER  := build/sim/miller_tb.vvp
 LAYOUT   := build/layout/amrx_biquad.gds build/layout/amrx_sense.gds
+EXTRACTED := build/extracted/amrx_sense.spice
 MODEL    := build/sim/amrx_model.vvp
 
 .PHONY: all netlists layout model picture area plots sim test unit signoff crossings clean
-all: netlists $(STIMULI) $(DECODER) $(LAYOUT) $(MODEL)
+all: netlists $(STIMULI) $(DECODER) $(LAYOUT) $(EXTRACTED) $(MODEL)
 netlists: $(NETLISTS)
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(EXTRACTED)
 model: $(MODEL)
 
 # ----------------------------------------------------------------------------
@@ -45,7 +46,7 @@ build/netlist/amrx_biquad.spice: build/xschem/amrx_gm.spice build/xschem/amrx_cm
                                  spice/amrx_biquad.spice | build/netlist
 	cat $^ > $@
 
-build/xschem build/netlist build/stim build/sim build/layout build/crossings:
+build/xschem build/netlist build/stim build/sim build/layout build/extracted build/crossings:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
@@ -88,6 +89,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py | build/layo
 	    < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the sense amplifier's own extraction, parallel fingers merged, which the
+# chain benches simulate (extracted in signoff/amrx.toml and amrx_sense.toml)
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.tcl layout/extracted.py | build/extracted
+	rm -f $@ build/extracted/$*.raw.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	    < /dev/null > build/extracted/$*.log 2>&1 || { tail -20 build/extracted/$*.log; exit 1; }
+	test -s build/extracted/$*.raw.spice || { tail -20 build/extracted/$*.log; exit 1; }
+	python3 layout/extracted.py build/extracted/$*.raw.spice build/netlist/$*.spice $* $@
 
 # the committed pictures of the layouts, remade by hand after a layout change
 picture: $(LAYOUT) layout/render.py

@@ -24,6 +24,10 @@ itap     tap      0  0
 
 .control
 set num_threads=1
+* A point near the output's limit may take more than the default 50
+* iterations: with the merged extraction of the sense amplifier, a point of
+* this sweep at slow and -20 C fell to ngspice's transient fallback without it.
+option itl2=500
 
 save v(sense_out) v(vcm) v(amm_p) v(tap) v(xsense.inn)
 dc itap -250u 300u 2.5u

@@ -44,6 +44,10 @@ set num_threads=1
 * mirror the first point of the falling sweep at slow fell to the transient
 * fallback with the coarser steps.
 option gminfactor=2
+* A later point of a sweep may take more than the default 50 iterations: with
+* the merged extraction of the sense amplifier one point at slow and -20 C
+* fell to the transient fallback without it.
+option itl2=500
 set wr_singlescale
 set wr_vecnames
 

@@ -37,6 +37,8 @@ vprobe   tap servo_out  0
 
 .control
 set num_threads=1
+* a later point of a sweep may take more than the default 50 iterations
+option itl2=500
 set wr_singlescale
 set wr_vecnames
 
