@@ -46,7 +46,7 @@ build/netlist/amrx_biquad.spice: build/xschem/amrx_gm.spice build/xschem/amrx_cm
                                  spice/amrx_biquad.spice | build/netlist
 	cat $^ > $@
 
-build/xschem build/netlist build/stim build/sim build/layout build/extracted build/crossings:
+build/xschem build/netlist build/stim build/sim build/layout build/extracted build/logs build/crossings:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
@@ -140,10 +140,24 @@ unit: all
 	set -o pipefail; python3 tests/run.py 2>&1 | tee build/unit.log
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN     := signoff/amrx.toml
+BLOCKS   := $(filter-out $(MAIN),$(CONFIGS))
 
-signoff: all
+# the drawn blocks' configurations are short, so they run beside the chain's
+# and print when it ends; every one runs whole, and any failure fails
+signoff: all | build/logs
 	@echo "== signoff/pending"; cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; pids=""; \
+	for config in $(BLOCKS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	signoff run $(MAIN) || status=1; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "== signoff run signoff/$${entry#*:}.toml"; cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
