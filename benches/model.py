@@ -75,14 +75,19 @@ class Decks:
         self.files = {"header.spice": header, "cells.spice": cells + "\n", "servo_open.inc": servo_open(cells),
                       "nodeset.inc": ""}
 
-    def run(self, name, point=None, tolerated=None, folder_name=None, header=None):
+    def run(self, name, point=None, tolerated=None, folder_name=None, header=None, option=None):
         """Runs benches/model_NAME.sp in its own folder; point holds .param
-        lines for point.inc, and header stands in for the corner's header.
+        lines for point.inc, header stands in for the corner's header, and
+        option is one more option line for the control section.
         Returns the folder and ngspice's output."""
         folder = os.path.join(self.directory, folder_name or name)
         os.makedirs(folder, exist_ok=True)
         with open(os.path.join(ROOT, "benches", f"model_{name}.sp")) as handle:
             deck = handle.read().replace("$ROOT", ROOT)
+        if option:
+            deck, count = re.subn(r"(?m)^set num_threads=1$", f"set num_threads=1\n{option}", deck)
+            if count != 1:
+                raise BenchError(f"model_{name}.sp has no 'set num_threads=1' line to add '{option}' after")
         params = "".join(f".param {key} = {value:.9g}\n" for key, value in (point or {}).items())
         files = dict(self.files, **{"point.inc": params, "run.sp": deck})
         if header is not None:
@@ -107,6 +112,29 @@ class Decks:
             return fit.columns(os.path.join(folder, name), least_rows)
         except fit.FitError as error:
             raise BenchError(f"{folder}: {error}")
+
+
+# The servo at its clamp rests on a point that its anti-windup loop does not
+# hold in time (doc/notes/amrx_servo_limit_cycle_rest.rst), and Newton's
+# usual way to it can end in the transient fallback. Source stepping first,
+# then gmin in steps of 2, are tried in that order; every try must end on a
+# DC point.
+LIMIT_AIDS = (None, "option gminsteps=0", "option gminfactor=2")
+
+
+def clamp_point(decks):
+    """The servo_limit deck's run with the first of LIMIT_AIDS whose point
+    needs no transient fallback; other failures end the bench at once."""
+    fallbacks = []
+    for index, option in enumerate(LIMIT_AIDS):
+        try:
+            return decks.run("servo_limit", option=option, folder_name="servo_limit" if index == 0
+                             else f"servo_limit_{index}")
+        except BenchError as error:
+            if "Transient op" not in str(error):
+                raise
+            fallbacks.append(option or "default options")
+    raise BenchError(f"servo_limit: every try fell to the transient fallback ({', '.join(fallbacks)})")
 
 
 def mismatch_header(header, seed):
@@ -224,7 +252,7 @@ def fit_blocks(decks, temp_c, vdd):
     # load; tap current at the clamp
     (servo_gm, _), (biquad, biquad_out), (_, limit_out) = in_parallel(
         lambda: decks.run("servo_gm", servo_point), lambda: decks.run("biquad", servo_point),
-        lambda: decks.run("servo_limit"))
+        lambda: clamp_point(decks))
     levels = fit.figures(biquad_out, ("vcm_v", "v_bq"))
     params["vcm_v"] = levels["vcm_v"]
     params["bq_vos_v"] = levels["v_bq"]

@@ -391,5 +391,50 @@ class Records(unittest.TestCase):
             model.servo_open(cells.replace("a1", "b1"))
 
 
+class ClampPoint(unittest.TestCase):
+
+    class Decks:
+        """Stands in for model.Decks: each option's outcome is given."""
+
+        def __init__(self, outcomes):
+            self.outcomes = outcomes
+            self.tried = []
+
+        def run(self, name, option=None, folder_name=None):
+            self.tried.append((option, folder_name))
+            outcome = self.outcomes[option]
+            if isinstance(outcome, Exception):
+                raise outcome
+            return folder_name, outcome
+
+    def fallback(self):
+        return model.BenchError("ngspice failed in x (Note: Transient op started), see run.log")
+
+    def test_first_clean_try_is_taken(self):
+        decks = self.Decks({None: self.fallback(), "option gminsteps=0": "point 2",
+                            "option gminfactor=2": "point 3"})
+        self.assertEqual(model.clamp_point(decks), ("servo_limit_1", "point 2"))
+        self.assertEqual(decks.tried, [(None, "servo_limit"), ("option gminsteps=0", "servo_limit_1")])
+
+    def test_default_first(self):
+        decks = self.Decks({None: "point 1", "option gminsteps=0": self.fallback(),
+                            "option gminfactor=2": "point 3"})
+        self.assertEqual(model.clamp_point(decks), ("servo_limit", "point 1"))
+        self.assertEqual(len(decks.tried), 1)
+
+    def test_every_fallback_fails(self):
+        decks = self.Decks({option: self.fallback() for option in model.LIMIT_AIDS})
+        with self.assertRaises(model.BenchError):
+            model.clamp_point(decks)
+        self.assertEqual(len(decks.tried), 3)
+
+    def test_other_failure_is_not_retried(self):
+        decks = self.Decks({None: model.BenchError("ngspice failed in x (exit 1), see run.log"),
+                            "option gminsteps=0": "point 2", "option gminfactor=2": "point 3"})
+        with self.assertRaises(model.BenchError):
+            model.clamp_point(decks)
+        self.assertEqual(len(decks.tried), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
