@@ -735,10 +735,4 @@ for {set i 0} {$i < [llength $sorted]} {incr i} {
 select top cell
 puts "amrx_biquad bbox [box values]"
 puts "amrx_biquad clashes $clashes"
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "DRC [llength $boxes] $why [lrange $boxes 0 13]"
-}
-gds write $out_dir/amrx_biquad.gds
-quit -noprompt
+write_cell amrx_biquad $out_dir

@@ -691,10 +691,4 @@ foreach net $probes {
 
 select top cell
 puts "amrx_sense bbox [box values] risers [llength $riser_nets]"
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "DRC [llength $boxes] $why [lindex $boxes 0]"
-}
-gds write $out_dir/amrx_sense.gds
-quit -noprompt
+write_cell amrx_sense $out_dir

@@ -26,3 +26,16 @@ proc vwire {layer x y1 y2 {width 0.4}} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
+
+# Magic's own DRC count in the log, then the GDS; the kit's deck in signoff
+# is the one that judges
+proc write_cell {cell out_dir} {
+    select top cell
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        puts "DRC [llength $boxes] $why [lrange $boxes 0 3]"
+    }
+    gds write $out_dir/$cell.gds
+    quit -noprompt
+}
