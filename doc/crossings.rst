@@ -112,7 +112,7 @@ current is 25 mA unless a range over 15, 25 and 35 mA is given.
      - 52.1
    * - pm_sense / pm_cmfb / pm_servo in the chain (deg)
      - at least 45
-     - no point
+     - 57.0 / 85.6 / 85.3 (see section 3)
      - 54.8 / 73.2 / 83.4
      - 55.3 / 93.2 / 84.6
      - 57.8 / 78.2 / 84.7
@@ -185,10 +185,10 @@ the stretch row holds there too. Before the biquad's compaction it was
 5.52 MHz at ss_hot.
 
 At ff_cold the loops bench now finds its point, where it found none before.
-At ss_hot it found its first point and lost it in a later ac run of the
-same deck (dynamic and true gmin stepping failed), so that crossing has no
-loop margins. The amplifier alone (sense bench) converged there with
-68.7 deg. Gmin stepping in steps of 2 (option gminfactor=2) let every ac run
-of that deck converge at ss_hot, but the same deck then lost its point at
-the slow CI corner and gain code 11 (loops_codes), where the default steps
-find it, so it was not kept. This case is listed in signoff/pending.
+At ss_hot, on commit 8bd37a9, it found its first point and lost it in a
+later ac run of the same deck (dynamic and true gmin stepping failed). With
+the sense amplifier's merged extraction (doc/notes/amrx_sense_merged_extraction.rst)
+the deck converges there: `signoff sim crossings/amrx_crossings.toml loops
+--corner ss_hot --at gain_code=1` on commit 404be24 gave 56.97, 85.56 and
+85.3 deg for pm_sense, pm_cmfb and pm_servo. The other columns of that
+table are from commit 8bd37a9 and were not rerun.
