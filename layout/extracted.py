@@ -21,8 +21,12 @@ with no net in the layout, a device line with too few nodes or a capacitor
 whose value does not parse.
 """
 
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from netlist import joined_lines  # noqa: E402
 
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$")
@@ -40,19 +44,8 @@ def value(text):
     return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
 
 
-def joined(text):
-    """Lines with '+' continuations folded in."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def ports_of(schematic, cell):
-    for line in joined(schematic):
+    for line in joined_lines(schematic):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return [w for w in words[2:] if "=" not in w]
@@ -61,7 +54,7 @@ def ports_of(schematic, cell):
 
 def top_body(raw):
     """The lines of the one top subcircuit of the raw extraction."""
-    lines = joined(raw)
+    lines = joined_lines(raw)
     starts = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt ")]
     if len(starts) != 1:
         raise ExtractError(f"{len(starts)} subcircuits in the extraction, expected 1")

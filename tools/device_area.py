@@ -3,8 +3,12 @@
 # device_area.py      device footprints of the blocks, from their netlists
 # ============================================================================
 
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist import joined_lines  # noqa: E402
 
 # footprint margins around a device's drawn body, in um
 MOS_END_UM       = 0.20   # poly end cap beyond active, each side
@@ -60,13 +64,7 @@ def read_netlist(text):
     """{subckt: [(kind, name, params)]}, kind a device model or a subckt."""
     cells = {}
     current = None
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in joined_lines(text):
         line = line.split(";")[0].strip()
         if not line or line.startswith("*"):
             continue

@@ -7,6 +7,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist import joined_lines  # noqa: E402
+
 CELL = "amrx_biquad"
 INTEGRATOR_NODES = ("v1p", "v1n", "outp", "outn")
 P_NETS = re.compile(r"^(inp|v1p|outp|b[12]p[123])$")
@@ -32,14 +35,8 @@ def farads(text):
 
 def cell_body(text, cell=CELL):
     """Lines of the cell's subcircuit, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     body = None
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
