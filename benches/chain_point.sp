@@ -52,10 +52,12 @@ option gminfactor=2
 * The sweep's first point at 25 mA is solved from scratch and each later one
 * from the point before, as in the servo_range bench. A point may take more
 * than the default 50 iterations where the integrator moves quickly.
+* Steps of 1 mA: at fast, code 10 and 35 mA they reached the point of 0.25 mA
+* steps within 5 uV on every node in a fifth of the time.
 option itl2=500
-let step = 0.25m
+let step = 1m
 if ipa_a < 25m
-  let step = -0.25m
+  let step = -1m
 end
 save all
 dc ipa 25m $&ipa_a $&step

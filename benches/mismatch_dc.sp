@@ -29,6 +29,11 @@ set num_threads=1
 * no transient fallback: a point that Newton, gmin and source stepping miss
 * fails the run instead of handing on an unfinished point
 optran 1 1 1 0 1n 0
+* 1 Tohm from every node to ground: without it the string nodes of the
+* merged sense amplifier made the matrix singular in some points
+* (doc/notes/amrx_sense_merged_extraction.rst); 1 pA at 1 V is far below
+* every bias current
+option rshunt=1e12
 
 save v(rx_out) v(bq_p) v(bq_n)
 op

@@ -104,14 +104,23 @@ No.  Change                                    Result
                                                305 mV at fast, slow and tt)
 5    MSB1, MSB2 at W 0.15 um, L 1.2 um         loop DC gain 33.3 to 44.8 dB, phase -180 deg
                                                at 71 to 282 kHz with 24 to 33 dB: unstable
+6    PMOS diodes MSD1, MSD2 (W 0.5 um, L 4     rests at every corner: loop phase margin 92.1,
+     um) at sat1, sat2, MAW copies them 1:1    102.0 and 80.7 deg (tt, slow, fast), a2 - a1
+     (W 0.5 um, L 4 um), MSK1, MSK2 (W 20      0.25, 0.09 and 0.45 mV p-p; carrier, servo,
+     um, L 0.5 um, ng=2) from vdd to q1, q2    step slow and loops fast met; model at slow
+     turn the held side's boost off, MAP 1     fails, the biquad deck's DC sweep stops at
+     uA, MAN 0.5 uA, MAV W 0.5 um, L 8 um      vin = 0.506 V (trouble at xbias.n1)
 ===  ========================================  ==============================================
 
 4 Status
 --------
 
-The servo is unchanged and op_point_carrier stays open at fast. A fix needs
-an anti-windup loop whose gain falls below 0 dB before the qa pole (about
-30 dB less at fast), or a qa pole well above its crossover, and an anti-windup
-clearly stronger than the boost at its limit at every corner. None of the
-attempts above gives that with the sizes alone. The model bench's deck
-model_servo_limit.sp, which shows the same state, was not run.
+The servo is unchanged and op_point_carrier stays open at fast. Attempt 6
+removes the limit cycle, but with MSK in place the biquad deck of ``signoff
+sim signoff/amrx.toml model --corner slow`` (schematic servo) falls to the
+transient fallback at its first point and its DC sweep fails 18 mV below
+vcm, so no model row gets a figure. The same deck converges without MSK, at
+every MSK size tried (W 4 to 20 um, L 0.5 to 1 um). A cause not yet checked
+is the common mode of a1 and a2: if it falls, both detectors trip, both
+boosts are turned off and the common mode returns, which may leave no DC
+solution.
