@@ -64,6 +64,10 @@ The blocks are listed in the following table.
 2 Pins
 ======
 
+Sections 2, 3 and 11 still give the figures of the earlier clean-clone CI
+run of commit abd168a and have not yet been brought up to the CI run of
+commit d67da1b that sections 4 to 10 cite.
+
 The pins of amrx are given in the following table. The trim pins are static
 and must be tied to vdd (1) or vss (0). They have no pull, and a pin left
 near mid-rail can select one code's servo tap and another code's servo
@@ -225,27 +229,36 @@ and the crossings were not run on them.
 ============================
 
 The figures below come from one run of .ci/run on a fresh clone of commit
-abd168a with an empty HOME and a copy of the shared specification beside it,
-on 22 December 2026 (the CI run). The run took 3762 s and failed. Its
-`signoff run` of signoff/amrx.toml took 3430 s for the rows and 299 s for the
-faults and ended with SIGNOFF FAIL, so the runs of signoff/amrx_biquad.toml
-and signoff/amrx_sense.toml that follow it in `make test` were not made, and
-their rows have no figure. In the chain benches the biquad core and the
-sense amplifier are the extracted layouts (capacitance only), and the servo,
-slicer and bias are schematics with junction areas and estimated wire loads.
-The view column says which: extracted marks a bench that holds the extracted
-biquad and sense amplifier, schematic a block simulated alone from its
+d67da1b with an empty HOME and a copy of the shared specification beside it,
+on 22 December 2026 (the CI run). The run passed with exit code 0 after 1721 s.
+Its `signoff run` of signoff/amrx.toml took 1411 s for the rows and 282 s
+for the two faults and ended with SIGNOFF OPEN, because two rows on the
+pending list were missed. The runs of signoff/amrx_biquad.toml (26 s for
+the rows, 38 s for the fault) and signoff/amrx_sense.toml (277 s for the
+rows, 163 s for the fault) ran beside it and ended with SIGNOFF PASS.
+In the chain benches of signoff/amrx.toml the biquad core and the sense
+amplifier are extracted, capacitance only. The biquad is signoff's own
+extraction, and the sense amplifier is the project's extraction of the same
+GDS with its parallel fingers merged, 86 MOS and 3174 fF against 273 MOS and
+3264 fF in signoff's (Sense amplifier's own extraction, fingers merged). The
+servo, slicer and bias are schematics with junction areas and estimated wire
+loads. The rows of signoff/amrx_biquad.toml and signoff/amrx_sense.toml are
+on signoff's extraction of the drawn cell alone.
+
+The view column says which netlist a figure comes from. Extracted marks a
+chain bench that holds both drawn cells as above, block a drawn cell alone
+on signoff's extraction, schematic a block simulated alone from its
 schematic, and model the real-number model with parameters fitted in the
 same run. The sense bench holds the extracted sense amplifier with the
 extracted biquad as its load and the servo replaced by a sink, and the tune
 bench holds the extracted biquad with the schematic servo, slicer and bias.
 The slicer bench holds the slicer alone, and the servo bench holds the servo
 with its bias alone. The ac and noise benches start their decks from the
-point that a sweep of the PA current reaches from 25 mA (Operating point of
-the ac bench at gain code 11, Operating point of the noise bench over the PA
-range). Every figure is at the default trim codes and 25 mA unless the
-conditions say otherwise. Typical is the tt corner, and worst is the worst
-of tt, slow and fast, with the corner named.
+point that a sweep of the PA current reaches from 25 mA in 1 mA steps
+(Operating point of the ac bench at gain code 11, Operating point of the
+noise bench over the PA range). Every figure is at the default trim codes
+and 25 mA unless the conditions say otherwise. Typical is the tt corner, and
+worst is the worst of tt, slow and fast, with the corner named.
 
 The rows of the specification are given in the following table.
 
@@ -269,7 +282,7 @@ The rows of the specification are given in the following table.
      - tt, two samples of 20 seeds
      - 0
      - 0
-     - 0 (both samples)
+     - 0 and 0 (samples 1 and 2)
      - extracted
    * - First correct bit after a 10 mA PA step
      - up and down, worse of the two
@@ -286,19 +299,19 @@ The rows of the specification are given in the following table.
    * - Upper -3 dB corner
      - 
      - at least 4 MHz
-     - 9.17 MHz
-     - 7.65 MHz (slow)
+     - 9.16 MHz
+     - 7.64 MHz (slow)
      - extracted
    * - Upper -3 dB corner, stretch
      - 
      - at least 6 MHz
-     - 9.17 MHz
-     - 7.65 MHz (slow)
+     - 9.16 MHz
+     - 7.64 MHz (slow)
      - extracted
    * - Attenuation at 80 MHz below the passband
      - 
      - at least 40 dB
-     - 63.0 dB
+     - 62.9 dB
      - 57.6 dB (fast)
      - extracted
    * - Input-referred noise, 100 kHz to 4 MHz
@@ -316,8 +329,8 @@ The rows of the specification are given in the following table.
    * - Phase margin, sense loop in the chain
      - 
      - at least 45 deg
-     - 55.9 deg
-     - 54.5 deg (fast)
+     - 56.0 deg
+     - 54.6 deg (fast)
      - extracted
    * - Phase margin, CMFB loops in the chain
      - worse of the two
@@ -328,15 +341,15 @@ The rows of the specification are given in the following table.
    * - Phase margin, CMFB loops, biquad alone
      - real loads, signoff/amrx_biquad.toml
      - at least 45 deg
-     - not run
-     - not run in the CI run
-     - extracted
+     - 77.5 deg
+     - 77.2 deg (slow)
+     - block
    * - Phase margin, sense loop, amplifier alone
      - string, biquad input, tap sink, signoff/amrx_sense.toml
      - at least 45 deg
-     - not run
-     - not run in the CI run
-     - extracted
+     - 65.5 deg
+     - 63.5 deg (fast)
+     - block
    * - Phase margin, servo loop
      - 
      - at least 45 deg
@@ -346,32 +359,31 @@ The rows of the specification are given in the following table.
    * - Bias start-up
      - supply ramp of 1 and 100 us
      - at most 10 us
-     - 0.07 us (1 us ramp)
+     - 0.06 us (1 us ramp)
      - 0.66 us (slow, 1 us ramp), 0 at every corner with 100 us
      - extracted
    * - Model against transistors, gain at 1 MHz
      - same corner
      - at most 1 dB
      - 0.57 dB
-     - 0.61 dB (fast), no figure at slow, row in error
+     - 0.61 dB (fast)
      - model
    * - Bit errors in 10,000 bits at 0.3 mV, stretch
      - chain's noise, worst slicer seed, noise seed 1
      - 0
      - 18
-     - 82 (fast), no figure at slow
+     - 82 (fast), missed at every corner
      - model
 
 The phase margins in the chain come from the loops deck, which opens the
-CMFB loops in the netlist that signoff supplies, here with the extracted
-biquad and sense amplifier (Loops deck on the extracted biquad). The margins
-of the drawn cells alone come from signoff/amrx_biquad.toml, with the real
-servo and slicer as the biquad's loads, and from signoff/amrx_sense.toml, on
-the sense amplifier with its string, the biquad's input as its load and the
-tap held by a sink. The CI run reached neither. The model rows have no
-figure at slow, where the model bench's servo_dc deck found its operating
-point only through ngspice's transient fallback, which the bench refuses, so
-signoff gave the model's rows an error and left its stretch row unmeasured.
+CMFB loops in the netlist that signoff supplies (Loops deck on the extracted
+biquad). The margins of the drawn cells alone come from
+signoff/amrx_biquad.toml, with the real servo and slicer as the biquad's
+loads, and from signoff/amrx_sense.toml, on the sense amplifier with its
+string, the biquad's input as its load and the tap held by a sink.
+signoff noted that an operating point of the sense_loop bench of
+signoff/amrx_sense.toml came only from ngspice's transient fallback, so
+that margin may rest on an unsettled node.
 
 The project's own rows are given in the following table. They hold the
 design to its budgets and show that each bench's operating point is a DC
@@ -390,7 +402,7 @@ solution.
    * - Lower -3 dB corner
      - PA 25 mA
      - 70 to 140 kHz
-     - 117.4 kHz
+     - 117.3 kHz
      - 105.7 kHz (slow), 123.9 kHz (fast)
      - extracted
    * - Lower -3 dB corner at every gain code
@@ -403,7 +415,7 @@ solution.
      - PA 15 and 35 mA
      - 36 to 38 dB
      - 38.13 dB (15 mA), 37.00 dB (35 mA)
-     - 38.61 dB (fast, 15 mA), missed at tt and fast
+     - 38.60 dB (fast, 15 mA), missed at tt and fast
      - extracted
    * - Gain at 1 MHz, code 01
      - PA 15 and 35 mA
@@ -427,13 +439,13 @@ solution.
      - every gain code, V_bq within 5 mV
      - at most 11 mV
      - 8.08 mV
-     - 8.09 mV (slow), no figure at slow and code 01, row in error
+     - 8.09 mV (slow)
      - extracted
    * - Highest ammeter drop held by the servo
      - every gain code, V_bq within 5 mV
      - at least 47 mV
      - 51.89 mV (code 00)
-     - 47.75 mV (fast, code 11), no figure at slow and code 01, row in error
+     - 47.75 mV (fast, code 11)
      - extracted
    * - Bit errors in one PRBS-7 sequence, code 11
      - tt, PA 40 mA
@@ -463,7 +475,7 @@ solution.
      - printed, no limit, model bench
      - 
      - 3.21 mVrms
-     - 3.63 mVrms (fast), no figure at slow
+     - 3.62 mVrms (fast)
      - extracted
    * - Sense loop gain at 1 kHz
      - servo replaced by a sink
@@ -471,23 +483,23 @@ solution.
      - 53.0 dB
      - 45.2 dB (fast)
      - extracted
-   * - Sense loop phase margin, alone
+   * - Sense loop phase margin, sense bench
      - servo replaced by a sink
      - at least 45 deg
-     - 65.4 deg
-     - 63.4 deg (fast)
+     - 65.6 deg
+     - 63.6 deg (fast)
      - extracted
-   * - Sense loop phase margin, alone, every gain code
+   * - Sense loop phase margin, sense bench, every gain code
      - servo replaced by a sink
      - at least 45 deg
-     - 54.9 deg (code 00) to 70.5 deg (code 11)
-     - 52.2 deg (fast, code 00)
+     - 55.1 deg (code 00) to 70.7 deg (code 11)
+     - 52.5 deg (fast, code 00)
      - extracted
    * - Sense loop phase margin in the chain, every gain code
      - loops deck with that loop alone
      - at least 45 deg
-     - 49.2 deg (code 00) to 59.6 deg (code 11)
-     - 48.0 deg (fast, code 00)
+     - 49.4 deg (code 00) to 59.8 deg (code 11)
+     - 48.1 deg (fast, code 00)
      - extracted
    * - Output rise per current sunk from the tap
      - 
@@ -499,13 +511,13 @@ solution.
      - slow
      - at least 4 MHz
      - 
-     - 7.15 MHz (code 11)
+     - 7.14 MHz (code 11)
      - extracted
    * - V_bq drift from each bench's point
      - ac, noise, loops, ber, step, carrier
      - at most 1 mV
-     - 0.14 mV (step)
-     - 2.53 mV (fast, carrier), missed
+     - 0.15 (step)
+     - 2.54 mV (fast, carrier), missed
      - extracted
    * - Slew-boost onset
      - servo alone, worst of 20 mismatch seeds
@@ -547,38 +559,38 @@ solution.
      - 200 us quiet record, 1 kHz to 50 MHz
      - 0.9 to 1.1
      - 0.9999
-     - 1.0000 (fast), no figure at slow, row in error
+     - 0.9998 (slow), 1.0000 (fast)
      - model
    * - Model bit errors in 10,000 bits at 0.5 mV
      - chain's noise, worst slicer seed, noise seed 1
      - 0
      - 0
-     - 0 (fast), no figure at slow, row in error
+     - 0 (every corner)
      - model
    * - Model first correct bit after a 10 mA step
      - 
      - at most 15 us
      - 2.5 us
-     - 2.5 us (fast), no figure at slow, row in error
+     - 2.5 us (every corner)
      - model
    * - Biquad f0 after the corner search
      - from f0 at tt, code 01
      - at most 10 %
-     - 0 %
+     - 0.0 %
      - 4.1 % (slow)
      - extracted
    * - Integrator node wiring, worst of v1p, v1n, outp, outn
      - biquad alone, signoff/amrx_biquad.toml
      - at most 150 fF
-     - not run
-     - not run in the CI run
-     - extracted
+     - 136.4 fF
+     - the same at every corner (geometry alone)
+     - block
    * - Coupling between a p net and an n net, worst pair
      - biquad alone, signoff/amrx_biquad.toml
      - at most 10 fF
-     - not run
-     - not run in the CI run
-     - extracted
+     - 7.06 fF
+     - the same at every corner (geometry alone)
+     - block
 
 The slew-boost onset is the lowest V_bq, with the servo's integrator held at
 zero, at which a boost switch carries 1 % of its largest current. Its limit
@@ -593,20 +605,17 @@ servo sources its largest current into the tap. The sources of the servo's
 that the mirror passes to the tap (Servo output noise at the top of the PA
 range).
 
-Gain code 00 misses its row at 15 mA by 0.13 dB at tt and by 0.61 dB at
+Gain code 00 misses its row at 15 mA by 0.13 dB at tt and by 0.60 dB at
 fast. Its tap stands at 0.14 to 0.16 V there, where the servo's sink cascode
 has under 50 mV, and the sink's output conductance raises the gain (Servo
-sink at the low tap of gain code 00). The stretch row at 0.3 mV is missed at
-tt and fast (section 7). Both are open items (section 11).
-
-The CI run also missed the V_bq drift row at fast, where V_bq moved 2.53 mV
-in the carrier bench's transient from its operating point. The servo_range
-bench at slow and code 01 lost its operating point in the sweep up after
-41.7 mA (38.3 mV), where Newton, gmin and source stepping failed, so
-signoff gave both servo_range rows an error. signoff noted that an operating
-point of the sense bench at slow, codes 00 and 10, came only from ngspice's
-transient fallback, so those two margins may rest on an unsettled node. None
-of these was on the pending list of commit abd168a.
+sink at the low tap of gain code 00). The V_bq drift row is missed at fast,
+where V_bq moved 2.54 mV in the carrier bench's transient from its operating
+point, because the servo at its current limit runs a relaxation cycle
+(Servo limit cycle at its current limit). The stretch row at 0.3 mV is
+missed at every corner (section 7). All three are open items (section 11).
+signoff noted that an operating point of the sense bench at slow, codes 01
+and 10, came only from ngspice's transient fallback, so those two margins
+may rest on an unsettled node.
 
 5 Decision margin over mismatch
 ===============================
@@ -632,15 +641,15 @@ slicer and bias).
      - Bit errors
    * - 1
      - 1 to 20
-     - 12
-     - 3.45 mV
-     - 8.74 mV
+     - 6
+     - 3.05 mV
+     - 9.12 mV
      - 0
    * - 2
      - 21 to 40
-     - 25
-     - 4.05 mV
-     - 8.40 mV
+     - 21
+     - 3.95 mV
+     - 8.01 mV
      - 0
 
 6 Supply current
@@ -650,9 +659,9 @@ The supply current is the mean of i(vdd) over the ber record, with the PA
 at 25 mA, the ripple and the data pattern. It was 1.15 mA at tt, 0.75 mA at
 slow and 1.69 mA at fast in the CI run (extracted biquad and sense
 amplifier, schematic servo, slicer and bias). At tt it was 1.20 mA at code
-11 with 40 mA and 1.16 mA at code 00 with 12 mA in the same run. The specification bounds it at 2.2 mA at the
-typical corner. The slicer alone draws 78.2 uA at tt, its bias input
-excluded.
+11 with 40 mA and 1.16 mA at code 00 with 12 mA in the same run. The
+specification bounds it at 2.2 mA at the typical corner. The slicer alone
+draws 78.2 uA at tt, its bias input excluded.
 
 The figures include the servo's slew-boost reference, which adds about 8 uA
 at tt in an operating point of the schematic servo and bias (Slew-boost
@@ -667,17 +676,18 @@ The real-number model (model/) runs the chain at a fixed 1 ns step in
 Icarus (Real-number model of the chain, section 1). The model bench
 simulates each block alone at the corner of its run, fits the model's
 parameters, and compares the model's gain at 1 MHz with the transistor
-chain's .ac in the same run (Model parameter fits, section 1). The
-transistors are silent in a transient, so the model's long records carry a
-noise of their own. A seeded generator at the slicer input follows the
-chain's .noise density at V_bq from 1 kHz to 30 MHz, with the servo loop
-and the sources of every block included (Real-number model of the chain,
-section 4, and Model noise: white densities at 1 MHz, and the fit's scale).
-The model's slicer takes the trip points of the worst of the slicer bench's
-40 mismatch seeds, which was seed 39 at tt and fast in the CI run (+2.775
-and +1.075 mV at tt). At slow the bench stopped at its servo_dc deck, whose
-operating point came only from ngspice's transient fallback, which the bench
-refuses, so the model has no figure there. The following table gives the
+chain's .ac in the same run (Model parameter fits, section 1). Its dc sweeps
+through the chain allow 500 iterations a point, and the servo's clamp point
+is tried with source stepping and then with gmin steps of 2 where the usual
+way ends in ngspice's transient fallback, which the bench refuses (Model
+bench's servo sweep at slow). The transistors are silent in a transient, so
+the model's long records carry a noise of their own. A seeded generator at
+the slicer input follows the chain's .noise density at V_bq from 1 kHz to
+30 MHz, with the servo loop and the sources of every block included
+(Real-number model of the chain, section 4, and Model noise: white densities
+at 1 MHz, and the fit's scale). The model's slicer takes the trip points of
+the worst of the slicer bench's 40 mismatch seeds, which was seed 39 at
+tt in the CI run (+2.775 and +1.075 mV). The following table gives the
 model's figures from the CI run.
 
 .. list-table::
@@ -689,51 +699,54 @@ model's figures from the CI run.
      - fast
    * - Chain gain at 1 MHz, transistors (extracted)
      - 40.03 dB
-     - no figure
-     - 39.86 dB
+     - 40.10 dB
+     - 39.85 dB
    * - Model gain at 1 MHz
      - 39.46 dB
-     - no figure
+     - 39.61 dB
      - 39.25 dB
    * - Gain error (limit 1 dB)
      - 0.57 dB
-     - no figure
+     - 0.49 dB
      - 0.61 dB
    * - Chain noise at V_bq, 1 kHz to 50 MHz (extracted)
      - 3.21 mVrms
-     - no figure
-     - 3.63 mVrms
+     - 2.82 mVrms
+     - 3.62 mVrms
    * - Model noise at V_bq, 200 us quiet record
-     - 3.21 mVrms
-     - no figure
-     - 3.63 mVrms
+     - 3.20 mVrms
+     - 2.82 mVrms
+     - 3.62 mVrms
    * - Model noise over chain noise (limit 0.9 to 1.1)
      - 0.9999
-     - no figure
+     - 0.9998
      - 1.0000
    * - Bit errors in 10,000 bits at 0.3 mV, noise (stretch)
      - 18
-     - no figure
+     - 3
      - 82
    * - Bit errors in 10,000 bits at 0.5 mV, noise
      - 0
-     - no figure
+     - 0
      - 0
    * - First correct bit after a 10 mA step
      - 2.5 us
-     - no figure
      - 2.5 us
+     - 2.5 us
+   * - Worst slicer seed, trip points
+     - 39: +2.775 / +1.075 mV
+     - 39: +2.725 / +1.125 mV
+     - 39: +2.825 / +0.975 mV
 
-At tt the model with noise made 477 errors in 2,000 bits at 0.1 mV, 55 at
-0.2 mV, 4 at 0.3 mV and none at 0.4 and 0.5 mV (Figure 3).
+At tt the model with noise made {{sw_0.1}} errors in 2,000 bits at 0.1 mV, {{sw_0.2}} at
+0.2 mV, {{sw_0.3}} at 0.3 mV, {{sw_0.4}} at 0.4 mV and {{sw_0.5}} at 0.5 mV (Figure 3).
 
-The stretch row at 0.3 mV is missed at tt and fast. Seed 39's offset of
-about 1.9 mV brings one of its trip points closer to the short Miller level.
-Trades on the model alone put the need at about 30 % less noise density at
-V_bq, or 20 % less with a slicer of half the offset spread (Model bit errors
-at 0.3 mV: noise against trip distance). They were run before the
-code-selected servo tap lengthened the string above the tap and raised the
-chain's noise at V_bq by about 14 %, and were not run again.
+The stretch row at 0.3 mV is missed at every corner. Seed 39's offset of
+about 1.9 mV brings one of its trip points closer to the short Miller level. Trades on the model alone put the need at about 30 % less noise
+density at V_bq, or 20 % less with a slicer of half the offset spread
+(Model bit errors at 0.3 mV: noise against trip distance). They were run
+before the code-selected servo tap lengthened the string above the tap and
+raised the chain's noise at V_bq by about 14 %, and were not run again.
 
 The model reads about 0.6 dB low at 1 MHz because its servo is a pure
 integrator, while the servo's output stage has a pole near 2 MHz that peaks
@@ -746,8 +759,8 @@ The tune bench searches the fc_trim codes at each corner for the one that
 brings the extracted biquad's f0 closest to its f0 at tt and code 01, which
 it simulates again in the same run. f0 is the frequency at which the
 biquad's output lags its input by 90 degrees more than at 1 kHz. The bench
-holds the extracted biquad with the schematic servo, slicer and bias as its
-loads. The CI run chose the following codes.
+holds the biquad on signoff's extraction with the schematic servo, slicer
+and bias as its loads. The CI run chose the following codes.
 
 .. list-table::
    :header-rows: 1
@@ -758,38 +771,38 @@ loads. The CI run chose the following codes.
      - Code chosen
      - f0 error
    * - tt
-     - 6.78 / 7.87 / 9.00 / 10.04 MHz
-     - 7.87 MHz
+     - 6.780 / 7.866 / 9.000 / 10.043 MHz
+     - 7.866 MHz
      - 01
-     - 0 %
+     - +0.0 %
    * - slow
-     - 5.63 / 6.56 / 7.54 / 8.45 MHz
-     - 7.87 MHz
+     - 5.630 / 6.562 / 7.541 / 8.454 MHz
+     - 7.866 MHz
      - 10
      - -4.1 %
    * - fast
-     - 8.09 / 9.34 / 10.63 / 11.80 MHz
-     - 7.87 MHz
+     - 8.094 / 9.338 / 10.627 / 11.797 MHz
+     - 7.866 MHz
      - 00
      - +2.9 %
 
 The extracted code steps at tt are -13.8, +14.4 and +27.7 %, close to the
 schematic's, because an off segment's bottom plate is held at its own top
-plate and runs beside no other segment (Compaction of the drawn biquad). The
-worst error, 4.1 % at slow, leaves 5.9 % to the row's limit.
+plate and runs beside no other segment (Compaction of the drawn biquad).
+The worst error, 4.1 % at slow, leaves 5.9 % to the row's limit.
 
 9 Area
 ======
 
 The areas of the drawn biquad and sense amplifier are signoff's
 CELL.area_um2 from the runs of signoff/amrx_biquad.toml and
-signoff/amrx_sense.toml, which also check DRC and LVS. The CI run did not
-reach those runs, so the table gives no drawn area and no total from it. The
-other blocks are not drawn. Their figures are estimates: the sum of their
-device footprints from their netlists (`make area` on commit abd168a,
-tools/device_area.py), doubled to allow for spacing and wiring. The doubling
-is an assumption, not a measurement. The budgets are those of the
-architecture (amrx architecture, section 4).
+signoff/amrx_sense.toml in the CI run, which also passed their DRC and LVS.
+The other blocks are not drawn. Their figures are estimates: the sum of
+their device footprints from their netlists (`make area` on commit abd168a,
+tools/device_area.py; the schematics have not changed since), doubled to
+allow for spacing and wiring. The doubling is an assumption, not a
+measurement. The budgets are those of the architecture (amrx architecture,
+section 4).
 
 .. list-table::
    :header-rows: 1
@@ -801,8 +814,8 @@ architecture (amrx architecture, section 4).
      - Budget
    * - amrx_biquad with its CMFB and capacitors
      - 
-     - no figure
-     - drawn, signoff/amrx_biquad.toml not run
+     - 0.0241 mm2
+     - drawn, signoff/amrx_biquad.toml
      - 0.025 mm2
    * - amrx_servo
      - 0.0292 mm2
@@ -811,8 +824,8 @@ architecture (amrx architecture, section 4).
      - 0.020 mm2
    * - amrx_sense
      - 
-     - no figure
-     - drawn, signoff/amrx_sense.toml not run
+     - 0.0484 mm2
+     - drawn, signoff/amrx_sense.toml
      - 
    * - amrx_slicer
      - 0.0009 mm2
@@ -831,30 +844,32 @@ architecture (amrx architecture, section 4).
      - 
    * - amrx_sense, amrx_slicer, amrx_bias, ammeter
      - 
-     - 0.0148 mm2 without amrx_sense
+     - 0.0632 mm2
      - drawn and estimate
      - 0.025 mm2
    * - total
      - 
-     - no figure
+     - 0.145 mm2
      - drawn and estimate
      - 0.07 mm2
 
-The servo's estimate alone is nearly three times its budget. Its 14.4 pF
-integrating capacitor and its 4 pF of common-mode compensation make up about
-half of its footprints, and its long mirror devices and the rppd segments of
-its input degeneration and output mirror most of the rest. The sense
-amplifier keeps every finger at 10 um or less, because the kit's PMOS model
-gives under half the current per micron above about 15 um a finger, so its
-wide input pairs, tail and fold sinks are drawn in many fingers (Wide
-single-finger devices).
+The receiver is about twice its area budget. The servo's estimate alone is
+nearly three times its budget. Its 14.4 pF integrating capacitor and its
+4 pF of common-mode compensation make up about half of its footprints, and
+its long mirror devices and the rppd segments of its input degeneration and
+output mirror most of the rest. The drawn sense amplifier alone is about
+twice the share it has with the slicer, bias and ammeter. It keeps every
+finger at 10 um or less, because the kit's PMOS model gives under half the
+current per micron above about 15 um a finger, so its wide input pairs, tail
+and fold sinks are drawn in many fingers (Wide single-finger devices).
 
 10 Curves
 =========
 
 The plots are drawn by tools/plots.py (`make plots`) from the records of
 the CI run's signoff/amrx.toml, and the layout pictures by layout/render.py
-(`make picture`) from the GDS that `make layout` writes on commit abd168a.
+(`make picture`) from the GDS that `make layout` writes. The layouts have
+not changed since the pictures were drawn.
 
 .. figure:: plot_gain.png
 
@@ -882,6 +897,10 @@ the CI run's signoff/amrx.toml, and the layout pictures by layout/render.py
 
 11 Open items
 =============
+
+Sections 2, 3 and 11 still give the figures of the earlier clean-clone CI
+run of commit abd168a and have not yet been brought up to the CI run of
+commit d67da1b that sections 4 to 10 cite.
 
 Rows and parts that are not met are listed in signoff/pending, which CI
 prints. On commit abd168a they are the following, with the CI run's figures

@@ -38,90 +38,88 @@ the specification is taken at the default codes.
 
 ## 2 Results
 
-The figures below come from a run of .ci/run on a fresh clone of commit abd168a with an empty HOME and a copy of the
-shared specification beside it, on 22 December 2026 (the CI run). The run failed with exit code 2 after 3762 s. Its
-`signoff run` of signoff/amrx.toml took 3430 s for the rows and 299 s for the two faults and ended with SIGNOFF
-FAIL, so `make test` stopped there and the runs of signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not
-made. In every chain bench the biquad and the sense amplifier are the extracted layouts (capacitance only), and the
-servo, slicer and bias are schematics with junction areas and estimated wire loads. Model rows come from the
-real-number model with its parameters fitted in the same run. Every figure is at the default trim codes and 25 mA
-unless the row says otherwise. doc/datasheet.rst gives the same figures as a datasheet.
+The figures below come from a run of .ci/run on a fresh clone of commit d67da1b with an empty HOME and a copy of the
+shared specification beside it, on 22 December 2026 (the CI run). The run passed with exit code 0 after 1721 s. Its `signoff run` of signoff/amrx.toml took 1411 s for the
+rows and 282 s for the two faults and ended with SIGNOFF OPEN, and the runs of signoff/amrx_biquad.toml (26 s for the
+rows, 38 s for the fault) and signoff/amrx_sense.toml (277 s for the rows, 163 s for the fault) ran beside it and
+ended with SIGNOFF PASS.
+
+In the chain benches of signoff/amrx.toml the biquad and the sense amplifier are extracted, capacitance only: the
+biquad from signoff's own extraction, the sense amplifier from the project's extraction of the same GDS with its
+parallel fingers merged (layout/extract.tcl, doc/notes/amrx_sense_merged_extraction.rst). The servo, slicer and bias
+are schematics with junction areas and estimated wire loads. cmfb_phase_margin and the wiring rows are on signoff's
+extraction of the biquad alone, and sense_loop_phase_margin on signoff's extraction of the sense amplifier alone.
+Model rows come from the real-number model with its parameters fitted in the same run. Every figure is at the default
+trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the same figures as a datasheet.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
 | recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 4.5 | 2.0 |
 | carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 3.5 | 4.5 | 2.5 |
-| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.21 / 40.03 / 39.93 | 40.26 / 40.11 / 40.03 | 40.17 / 39.86 / 39.74 |
-| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 9.17 | 7.65 | 10.93 |
-| attenuation at 80 MHz (dB) | at least 40 | 63.0 | 70.6 | 57.6 |
-| f_lower (own, 25 mA) (kHz) | 70 to 140 | 117.4 | 105.7 | 123.9 |
-| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | 22.2 / 23.7 / 25.7 | 21.9 / 24.1 / 26.7 | not a row |
-| noise_pa_range (own): noise at 15 mA, -20 / 27 / 85 C (uVrms) | at most 30 | 22.5 / 23.8 / 25.3 | 22.6 / 23.9 / 25.6 | not a row |
-| noise_pa_range (own): noise at 35 mA, -20 / 27 / 85 C (uVrms) | at most 30 | 22.4 / 24.5 / 26.7 | 23.8 / 26.2 / 28.4 | not a row |
-| noise at the slicer input, 1 kHz to 50 MHz, model bench (mVrms) | printed | 3.21 | no figure | 3.63 |
+| gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.21 / 40.03 / 39.93 | 40.26 / 40.10 / 40.03 | 40.17 / 39.85 / 39.74 |
+| bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 9.16 | 7.64 | 10.91 |
+| attenuation at 80 MHz (dB) | at least 40 | 62.9 | 70.6 | 57.6 |
+| f_lower (own, 25 mA) (kHz) | 70 to 140 | 117.3 | 105.7 | 123.9 |
+| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | {{noise_tt_-20}} / 23.7 / 25.7 | {{noise_slow_-20}} / 24.1 / 26.7 | not a row |
+| noise_pa_range (own): noise at 15 mA, -20 / 27 / 85 C (uVrms) | at most 30 | {{npa_tt_15_-20}} / 23.8 / 25.3 | {{npa_slow_15_-20}} / 23.9 / 25.6 | not a row |
+| noise_pa_range (own): noise at 35 mA, -20 / 27 / 85 C (uVrms) | at most 30 | {{npa_tt_35_-20}} / 24.5 / 26.7 | {{npa_slow_35_-20}} / 26.2 / 28.4 | not a row |
+| noise at the slicer input, 1 kHz to 50 MHz, model bench (mVrms) | printed | 3.21 | 2.82 | 3.62 |
 | supply_current (mA) | at most 2.2 | 1.15 | 0.75 | 1.69 |
-| pm_sense / pm_cmfb / pm_servo, loops deck (deg) | at least 45 | 55.9 / 76.2 / 84.0 | 55.9 / 76.1 / 83.8 | 54.5 / 76.1 / 84.1 |
-| startup after a 1 / 100 us ramp (us) | at most 10 | 0.07 / 0 | 0.66 / 0 | 0.17 / 0 |
-| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.57 | no figure | 0.61 |
-| model_noise (own): model's rms noise over the chain's .noise at V_bq | 0.9 to 1.1 | 1.000 | no figure | 1.000 |
-| ber_model_stretch: model, 10,000 bits at 0.3 mV with the chain's noise | 0 (stretch) | 18 | no figure | 82 |
-| model_ber_05 (own): model, 10,000 bits at 0.5 mV with the chain's noise | 0 | 0 | no figure | 0 |
-| model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | no figure | 2.5 |
-| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0 | 4.1 | 2.9 |
+| pm_sense / pm_cmfb / pm_servo, loops deck (deg) | at least 45 | 56.0 / 76.2 / 84.0 | 56.0 / 76.1 / 83.8 | 54.6 / 76.1 / 84.1 |
+| startup after a 1 / 100 us ramp (us) | at most 10 | 0.06 / 0 | 0.66 / 0 | 0.17 / 0 |
+| model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.57 | 0.49 | 0.61 |
+| model_noise (own): model's rms noise over the chain's .noise at V_bq | 0.9 to 1.1 | 0.9999 | 0.9998 | 1.0000 |
+| ber_model_stretch: model, 10,000 bits at 0.3 mV with the chain's noise | 0 (stretch) | 18 | 3 | 82 |
+| model_ber_05 (own): model, 10,000 bits at 0.5 mV with the chain's noise | 0 | 0 | 0 | 0 |
+| model_recovery (own): model, first correct bit after a 10 mA step (us) | at most 15 | 2.5 | 2.5 | 2.5 |
+| tuned_f0 (own): biquad f0 error at the code the search picks (%) | at most 10 | 0.0 | 4.1 | 2.9 |
 | boost_onset_mv (own): servo alone, lowest V_bq where a boost path conducts, 20 seeds (mV) | at least 104 | 140.6 | 151.6 | 143.9 |
 | sense_loop_gain (own, dB) | at least 40 | 53.0 | 54.0 | 45.2 |
 | sense_tap_gain (own, kohm) | at least 3.5 | 6.18 | 6.71 | 5.62 |
-| sense_pm (own, sense amplifier alone, deg) | at least 45 | 65.4 | 65.1 | 63.4 |
-| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.14 (step) | 0.18 (ber) | 2.53 (carrier), missed |
+| sense_pm (own, sense amplifier in the chain's sense bench, deg) | at least 45 | 65.6 | 65.3 | 63.6 |
+| op_point rows (own): V_bq move from the point, worst bench at the default codes (mV) | at most 1 | 0.15 (step) | 0.17 (ber) | 2.54 (carrier) |
 | slicer_delay / slicer_current (own) | 30 ns / 150 uA | 15.4 ns / 78.2 uA | 18.5 ns | 13.6 ns |
 | slicer_trip / slicer_hysteresis (own, 40 seeds at tt) | at most 4.5 / at least 1 mV | worst 2.76 / smallest 1.72 | | |
 | ber_mismatch: worst of 20 seeds, two samples | 0 | 0 and 0 | | |
-| cmfb_phase_margin: biquad alone, signoff/amrx_biquad.toml (deg) | at least 45 | not run | not run | not run |
-| integrator_wiring / pn_coupling (own): biquad alone, signoff/amrx_biquad.toml (fF) | at most 150 / 10 | not run | | |
-| sense_loop_phase_margin: sense amplifier alone, signoff/amrx_sense.toml (deg) | at least 45 | not run | not run | not run |
+| cmfb_phase_margin: biquad alone, signoff/amrx_biquad.toml (deg) | at least 45 | 77.5 | 77.2 | 77.7 |
+| integrator_wiring / pn_coupling (own): biquad alone, signoff/amrx_biquad.toml (fF) | at most 150 / 10 | 136.4 / 7.06 | | |
+| sense_loop_phase_margin: sense amplifier alone, signoff/amrx_sense.toml (deg) | at least 45 | 65.5 | 65.2 | 63.5 |
 
-The verdict of signoff/amrx.toml was SIGNOFF FAIL, with 40 of its 48 rows met and one of its two faults caught.
-The rows that it missed or could not judge are the following.
+signoff/amrx.toml met 46 of its 48 rows and caught both of its faults. The two rows that it missed are on the pending
+list, so its verdict was SIGNOFF OPEN.
 
-- gain_code_00 at 15 mA: 38.13 dB at tt and 38.61 dB at fast against at most 38 dB. The row is on the pending list.
-- op_point_carrier at fast: V_bq moved 2.53 mV in the transient from the carrier bench's operating point, against
-  at most 1 mV.
-- servo_range_low and servo_range_high: at slow and code 01 the sweep up from 25 mA lost its operating point after
-  41.7 mA (38.3 mV across the ammeter), where Newton, gmin and source stepping failed. The bench gave no figure
-  there, and signoff gave both rows an error.
-- model_gain, model_noise, model_ber_05 and model_recovery: at slow the model bench's servo_dc deck found its
-  operating point only through ngspice's transient fallback, which the bench refuses. The bench gave no figure at
-  slow, and signoff gave each of those rows an error and left the stretch row ber_model_stretch unmeasured. The deck
-  now steps gmin by factors of 2 (doc/notes/bench_model_servo_dc_gmin.rst), a change made after the CI run.
+- gain_code_00 at 15 mA: 38.13 dB at tt and 38.60 dB at fast against at most 38 dB.
+- op_point_carrier at fast: V_bq moved 2.54 mV in the transient from the carrier bench's operating point, against at
+  most 1 mV. With the PA off the servo rests at its current limit, where its anti-windup loop is unstable and runs a
+  relaxation cycle at every corner (doc/notes/amrx_servo_limit_cycle_rest.rst). carrier_on is met.
 
-signoff/amrx_biquad.toml and signoff/amrx_sense.toml were not run, so the CI run has no verdict on the drawn biquad
-and sense amplifier alone, and no figure of their DRC, LVS, area, loop margins or wiring. The stretch upper corner
-was met at every corner. The stretch model row at 0.3 mV was missed at tt and fast. signoff noted that an operating
-point of the sense bench at slow, codes 00 and 10, came only from ngspice's transient fallback, so the sense phase
-margins of those two points may rest on an unsettled node.
+signoff/amrx_biquad.toml and signoff/amrx_sense.toml passed DRC, LVS, PEX and every row. The stretch upper corner
+was met at every corner. The stretch model row at 0.3 mV was missed at every corner. signoff noted that an
+operating point of the chain's sense bench at slow, codes 01 and 10, and one of the sense_loop bench of
+signoff/amrx_sense.toml came only from ngspice's transient fallback, so those margins may rest on an unsettled node.
 
 The mismatch bench ranked all 40 seeds by their trip distance, max(V_up - V_bq, V_bq - V_down), with the trips from
-dc sweeps of a probe at the slicer input. The worst seeds were 12 (3.45 mV) and 25 (4.05 mV), and their ber
-transients decoded every bit. The decision margin of the worst seed, the smallest level of the 0.5 mV pattern at the
-slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 8.74 mV for seed 12 and
-8.40 mV for seed 25.
+dc sweeps of a probe at the slicer input. The worst seeds were 6 (3.05 mV) and 21 (3.95 mV), and their ber
+transients made 0 and 0 bit errors. The decision margin of the worst seed, the smallest level of the 0.5 mV pattern at the
+slicer input over the decoder's sampling instants less its trip distance (margin_mv), was 9.12 mV for seed 6 and
+8.01 mV for seed 21.
 
-Four faults are planted: tests/faults/sense_miller_decimal.patch (the sense amplifier's Miller capacitors drawn at a
-tenth of their length in its layout script, aimed at sense_pm) and tests/faults/servo_pair_finger_width.patch (one
-servo input device drawn 10 um wide instead of 20 um, aimed at the model's model_ber_05) in signoff/amrx.toml,
-tests/faults/biquad_cmfb_gate.patch (a CMFB mirror gate on the wrong net in the biquad's layout script, aimed at
-cmfb_phase_margin) in signoff/amrx_biquad.toml, and tests/faults/sense_miller_caps.patch (four of the sense
-amplifier's Miller capacitors drawn with their top plates on out, aimed at sense_loop_phase_margin) in
-signoff/amrx_sense.toml. In the CI run the faults check of signoff/amrx.toml caught sense_miller_decimal and failed
-on servo_pair_finger_width, because model_ber_05 had no figure at slow without the fault either. The other two
-faults were not run.
+Four faults are planted, two in each of the chain and the drawn blocks. In signoff/amrx.toml,
+tests/faults/servo_cint_count.patch enters the servo's integrating capacitor C1 with a count of 1 for 4, aimed at
+f_lower, and tests/faults/servo_pair_finger_width.patch draws one servo input device 10 um wide instead of 20 um,
+aimed at the model's model_ber_05. tests/faults/biquad_cmfb_gate.patch puts a CMFB mirror gate on the wrong net in
+the biquad's layout script, aimed at cmfb_phase_margin in signoff/amrx_biquad.toml, and
+tests/faults/sense_miller_caps.patch draws four of the sense amplifier's Miller capacitors with their top plates on
+out, aimed at sense_loop_phase_margin in signoff/amrx_sense.toml. In the CI run every fault was caught: servo_cint_count and servo_pair_finger_width by
+signoff/amrx.toml, biquad_cmfb_gate by cmfb_phase_margin (1.67 deg at slow) and sense_miller_caps by
+sense_loop_phase_margin (23.08 deg at fast).
 
-The drawn biquad and sense amplifier take their areas from signoff's CELL.area_um2 in the runs of their own
-configurations, which the CI run did not reach, so it gives no drawn area. The blocks that are not drawn are
-estimated from their device footprints (`make area` on commit abd168a) doubled: about 0.058 mm2 for the servo and
-0.015 mm2 for the slicer, bias and ammeter together, against 0.020 mm2 for the servo and 0.025 mm2 for the sense
-amplifier, slicer, bias and ammeter together in the area budget (doc/datasheet.rst, section 9).
+The drawn biquad and sense amplifier take their areas from signoff's CELL.area_um2 in the CI run: 0.0241 mm2 for
+amrx_biquad and 0.0484 mm2 for amrx_sense. The blocks that are not drawn are estimated from their device footprints
+(`make area` on commit abd168a, schematics unchanged since) doubled: about 0.058 mm2 for the servo and 0.015 mm2 for
+the slicer, bias and ammeter together. The receiver then covers about 0.145 mm2 against the 0.07 mm2 of the area
+budget (doc/datasheet.rst, section 9).
 
 ### 2.1 Gain codes
 
@@ -146,7 +144,7 @@ at each code and corner in the CI run, against 11 to 47 mV asked.
 | Code | tt (mV) | slow (mV) | fast (mV) |
 |---|---|---|---|
 | 00 | 8.1 to 51.9 | 8.1 to 51.9 | 8.0 to 51.9 |
-| 01 | 8.1 to 52.0 | no figure, point lost above 38.3 mV | 8.0 to 52.0 |
+| 01 | 8.1 to 52.0 | 8.1 to 51.9 | 8.0 to 52.0 |
 | 10 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 52.0 |
 | 11 | 8.1 to 52.0 | 8.1 to 52.0 | 8.0 to 47.7 |
 
@@ -157,21 +155,20 @@ loops deck with the sense loop alone (bench loops_codes).
 |---|---|---|---|---|---|
 | chain gain at 1 MHz, 15 / 35 mA (dB), ac | tt | 38.13 / 37.00 | 40.21 / 39.93 | 43.10 / 42.83 | 46.30 / 45.79 |
 | | slow | 37.90 / 37.10 | 40.26 / 40.03 | 43.10 / 42.93 | 46.22 / 45.89 |
-| | fast | 38.61 / 36.83 | 40.17 / 39.74 | 43.05 / 42.63 | 46.38 / 45.57 |
+| | fast | 38.60 / 36.83 | 40.17 / 39.74 | 43.05 / 42.63 | 46.38 / 45.57 |
 | f_lower, 15 / 35 mA (kHz), ac | tt | 105.5 / 117.4 | 109.6 / 117.9 | 119.9 / 117.1 | 124.7 / 113.0 |
 | | slow | 95.2 / 106.2 | 97.6 / 112.1 | 105.0 / 113.6 | 111.5 / 110.2 |
-| | fast | 111.6 / 124.2 | 117.4 / 120.3 | 129.7 / 115.4 | 133.6 / 104.4 |
-| upper corner at slow (MHz), ac | slow | 8.80 | 7.65 | 7.49 | 7.15 |
-| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 49.2 / 49.5 / 48.0 | 55.9 / 55.9 / 54.5 | 57.5 / 56.9 / 56.6 | 59.6 / 59.4 / 59.2 |
-| sense phase margin (deg), sense | tt / slow / fast | 54.9 / 56.9 / 52.2 | 65.4 / 65.1 / 63.4 | 69.5 / 68.8 / 68.1 | 70.5 / 70.6 / 69.8 |
+| | fast | 111.6 / 124.2 | 117.4 / 120.3 | 129.7 / 115.4 | 133.6 / 104.3 |
+| upper corner at slow (MHz), ac | slow | 8.79 | 7.64 | 7.48 | 7.14 |
+| pm_sense in the chain (deg), loops_codes | tt / slow / fast | 49.4 / 49.6 / 48.1 | 56.0 / 56.0 / 54.6 | 57.6 / 57.0 / 56.7 | 59.8 / 59.5 / 59.4 |
+| sense phase margin (deg), sense | tt / slow / fast | 55.1 / 57.1 / 52.5 | 65.6 / 65.3 / 63.6 | 69.7 / 68.9 / 68.3 | 70.7 / 70.7 / 69.9 |
 
-Code 00 at 15 mA misses its own row by 0.13 dB at tt and 0.61 dB at fast: its tap stands at 0.14 to 0.16 V, where
-the servo's sink cascode has under 50 mV (doc/notes/amrx_servo_sink_low_tap.rst, signoff/pending). At code 11 with
-40 mA and at code 00 with 12 mA the ber bench decoded all 127 bits at tt. Codes 10 and 11 switch out part of the
-Miller capacitance through transmission gates, so the sense loop's crossover stays near its code 01 value
-(doc/notes/amrx_sense_gain_code_compensation.rst). Code 00, whose noise gain is the lowest, switches in a third
-segment of 0.115 pF a side, because on the drawn cell its higher crossover lost phase to the fold nodes and the
-wiring (doc/notes/amrx_sense_code00_margin.rst).
+Code 00 at 15 mA misses its own row by 0.13 dB at tt and 0.60 dB at fast: its tap stands at 0.14 to 0.16 V, where
+the servo's sink cascode has under 50 mV (doc/notes/amrx_servo_sink_low_tap.rst, signoff/pending). At code 11 with 40 mA and at code 00 with 12 mA the ber bench made 0 and 0 bit errors in 127 bits at tt.
+Codes 10 and 11 switch out part of the Miller capacitance through transmission gates, so the sense loop's crossover
+stays near its code 01 value (doc/notes/amrx_sense_gain_code_compensation.rst). Code 00, whose noise gain is the
+lowest, switches in a third segment of 0.115 pF a side, because on the drawn cell its higher crossover lost phase to
+the fold nodes and the wiring (doc/notes/amrx_sense_code00_margin.rst).
 
 ### 2.2 Corner codes
 
@@ -199,13 +196,13 @@ tt and code 01, with ties going to code 01. f0 is the frequency at which the biq
 90 degrees more than at 1 kHz. The biquad is simulated alone, driven from vcm through 0.5 kohm of rppd (the sense
 amplifier's output resistance), with the servo and slicer inputs as its load. The target is simulated again in every
 run, from a copy of the corner's header with the typical models, temperature and supply. The following figures come
-from the CI run (extracted biquad, schematic servo, slicer and bias).
+from the CI run (biquad on signoff's extraction, schematic servo, slicer and bias).
 
 | Corner | f0, code 00 / 01 / 10 / 11 (MHz) | Target (MHz) | Code | f0 error |
 |---|---|---|---|---|
-| tt | 6.780 / 7.866 / 9.000 / 10.044 | 7.866 | 01 | 0 % |
+| tt | 6.780 / 7.866 / 9.000 / 10.043 | 7.866 | 01 | +0.0 % |
 | slow | 5.630 / 6.562 / 7.541 / 8.454 | 7.866 | 10 | -4.1 % |
-| fast | 8.094 / 9.338 / 10.628 / 11.797 | 7.866 | 00 | +2.9 % |
+| fast | 8.094 / 9.338 / 10.627 / 11.797 | 7.866 | 00 | +2.9 % |
 
 The project's row tuned_f0 holds the error within 10 % at every corner.
 
@@ -238,7 +235,7 @@ area table doubles for the blocks that are not drawn. `make plots` draws the dat
 
 The project needs ngspice 45, xschem, Magic, Icarus Verilog, Python 3 (standard library only, except `make plots`, which installs matplotlib from PyPI into a venv under build/) and a Python with the
 klayout module (`$PYTHON_EXE`), GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`.
-`signoff` judges every row of the specification at the tt, slow and fast corners, and DRC, LVS and the extracted loops
+`make test` runs the three configurations side by side and prints the blocks' logs after the chain's. `signoff` judges every row of the specification at the tt, slow and fast corners, and DRC, LVS and the extracted loops
 of the drawn biquad and sense amplifier; its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Rows that
 are not met yet and parts that are not built yet are listed in signoff/pending, which `make test` prints.
 
