@@ -38,6 +38,14 @@ the specification is taken at the default codes.
 
 ## 2 Results
 
+The latest clean-clone CI run, of commit d67da1b on 22 December 2026, passed (exit 0, 1721 s). signoff/amrx.toml
+ended SIGNOFF OPEN with 46 of 48 rows met, the two misses on the pending list (gain_code_00 at 38.60 dB at fast and
+op_point_carrier at 2.54 mV at fast), and both of its faults caught (servo_cint_count and servo_pair_finger_width;
+sense_miller_decimal was removed, see doc/notes/amrx_sense_merged_extraction.rst). signoff/amrx_biquad.toml and
+signoff/amrx_sense.toml ended SIGNOFF PASS, with areas of 24103 and 48397 um2. The chain now simulates the project's
+own extraction of the sense amplifier with merged fingers. The table and text below still give the figures of the
+earlier, failed run of commit abd168a and have not yet been rewritten from the run of d67da1b.
+
 The figures below come from a run of .ci/run on a fresh clone of commit d67da1b with an empty HOME and a copy of the
 shared specification beside it, on 22 December 2026 (the CI run). The run passed with exit code 0 after 1721 s. Its `signoff run` of signoff/amrx.toml took 1411 s for the
 rows and 282 s for the two faults and ended with SIGNOFF OPEN, and the runs of signoff/amrx_biquad.toml (26 s for the
