@@ -217,6 +217,10 @@ table unless its row says otherwise.
      - 
      - 50 fF
 
+The PA current must change in steps or slowly. The servo follows a change
+spread over microseconds with an offset larger than the data, so bits are
+lost while such a change lasts.
+
 The sign-off corners are tt (tt, 1.20 V, 27 C, typical passives), slow (ss,
 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Five
 crossings of these ranges were run outside CI at gain code 01 on commit
@@ -285,7 +289,7 @@ The rows of the specification are given in the following table.
      - 0 and 0 (samples 1 and 2)
      - extracted
    * - First correct bit after a 10 mA PA step
-     - up and down, worse of the two
+     - up and down, 20 ns edges, worse of the two
      - at most 15 us
      - 2.0 us
      - 4.5 us (slow)
@@ -375,6 +379,10 @@ The rows of the specification are given in the following table.
      - 82 (fast), missed at every corner
      - model
 
+The start-up row covers the bias currents alone. After power-up the chain's
+bits are correct only once vcm and the servo have settled, which takes
+longer.
+
 The phase margins in the chain come from the loops deck, which opens the
 CMFB loops in the netlist that signoff supplies (Loops deck on the extracted
 biquad). The margins of the drawn cells alone come from
@@ -460,7 +468,8 @@ solution.
      - 
      - extracted
    * - First correct bit after carrier-on
-     - 0 to 25 mA, servo from its limit
+     - 0 to 25 mA, servo from its limit, carrier on at the first of the
+       sequence's seven ones
      - at most 15 us
      - 3.5 us
      - 4.5 us (slow)
@@ -591,6 +600,12 @@ solution.
      - 7.06 fF
      - the same at every corner (geometry alone)
      - block
+
+The carrier bench's seven ones are followed by six zeros, which decode
+correctly while the chain is still settling, so its carrier-on figures are
+optimistic, and they also depend on the phase of the servo's cycle at its
+limit. With the carrier switched on elsewhere in the data, the first
+correct bit came later at tt and fast.
 
 The slew-boost onset is the lowest V_bq, with the servo's integrator held at
 zero, at which a boost switch carries 1 % of its largest current. Its limit
@@ -738,8 +753,9 @@ model's figures from the CI run.
      - 39: +2.725 / +1.125 mV
      - 39: +2.825 / +0.975 mV
 
-At tt the model with noise made {{sw_0.1}} errors in 2,000 bits at 0.1 mV, {{sw_0.2}} at
-0.2 mV, {{sw_0.3}} at 0.3 mV, {{sw_0.4}} at 0.4 mV and {{sw_0.5}} at 0.5 mV (Figure 3).
+Figure 3 gives the bit errors that the model with noise made in 2,000 bits
+at tt for steps of 0.1 to 0.5 mV in the CI run. The run's counts were kept
+only as that figure.
 
 The stretch row at 0.3 mV is missed at every corner. Seed 39's offset of
 about 1.9 mV brings one of its trip points closer to the short Miller level. Trades on the model alone put the need at about 30 % less noise

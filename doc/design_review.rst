@@ -351,3 +351,10 @@ fix column of a later row gives none, the finding is open.
      - README and datasheet rewritten with this change; the architecture
        document is the specification's and is not edited here.
      - README section 2.1, datasheet
+   * - G1
+     - Chain runs off the benches' conditions: carrier-on figures hold for
+       one pattern; slow PA current changes and power-up delay data; six
+       fields were empty.
+     - minor
+     - Stated in README and datasheet.
+     - README section 2; datasheet sections 3, 4, 7

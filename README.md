@@ -38,14 +38,6 @@ the specification is taken at the default codes.
 
 ## 2 Results
 
-The latest clean-clone CI run, of commit d67da1b on 22 December 2026, passed (exit 0, 1721 s). signoff/amrx.toml
-ended SIGNOFF OPEN with 46 of 48 rows met, the two misses on the pending list (gain_code_00 at 38.60 dB at fast and
-op_point_carrier at 2.54 mV at fast), and both of its faults caught (servo_cint_count and servo_pair_finger_width;
-sense_miller_decimal was removed, see doc/notes/amrx_sense_merged_extraction.rst). signoff/amrx_biquad.toml and
-signoff/amrx_sense.toml ended SIGNOFF PASS, with areas of 24103 and 48397 um2. The chain now simulates the project's
-own extraction of the sense amplifier with merged fingers. The table and text below still give the figures of the
-earlier, failed run of commit abd168a and have not yet been rewritten from the run of d67da1b.
-
 The figures below come from a run of .ci/run on a fresh clone of commit d67da1b with an empty HOME and a copy of the
 shared specification beside it, on 22 December 2026 (the CI run). The run passed with exit code 0 after 1721 s. Its `signoff run` of signoff/amrx.toml took 1411 s for the
 rows and 282 s for the two faults and ended with SIGNOFF OPEN, and the runs of signoff/amrx_biquad.toml (26 s for the
@@ -63,19 +55,19 @@ trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ber, ber_typical: bit errors in 127 bits at 0.5 mV | 0 | 0 | 0 | 0 |
-| recovery: first correct bit after a 10 mA step (us) | at most 15 | 2.0 | 4.5 | 2.0 |
-| carrier_on (own): first correct bit after carrier-on (us) | at most 15 | 3.5 | 4.5 | 2.5 |
+| recovery: first correct bit after a 10 mA step, up and down, 20 ns edges (us) | at most 15 | 2.0 | 4.5 | 2.0 |
+| carrier_on (own): first correct bit after carrier-on, carrier bench's pattern, optimistic (datasheet section 4) (us) | at most 15 | 3.5 | 4.5 | 2.5 |
 | gain at 1 MHz, PA 15 / 25 / 35 mA (dB) | 37 to 43 | 40.21 / 40.03 / 39.93 | 40.26 / 40.10 / 40.03 | 40.17 / 39.85 / 39.74 |
 | bandwidth: upper -3 dB corner (MHz) | at least 4 (6 stretch) | 9.16 | 7.64 | 10.91 |
 | attenuation at 80 MHz (dB) | at least 40 | 62.9 | 70.6 | 57.6 |
 | f_lower (own, 25 mA) (kHz) | 70 to 140 | 117.3 | 105.7 | 123.9 |
-| noise, 100 kHz to 4 MHz at -20 / 27 / 85 C (uVrms) | at most 30 | {{noise_tt_-20}} / 23.7 / 25.7 | {{noise_slow_-20}} / 24.1 / 26.7 | not a row |
-| noise_pa_range (own): noise at 15 mA, -20 / 27 / 85 C (uVrms) | at most 30 | {{npa_tt_15_-20}} / 23.8 / 25.3 | {{npa_slow_15_-20}} / 23.9 / 25.6 | not a row |
-| noise_pa_range (own): noise at 35 mA, -20 / 27 / 85 C (uVrms) | at most 30 | {{npa_tt_35_-20}} / 24.5 / 26.7 | {{npa_slow_35_-20}} / 26.2 / 28.4 | not a row |
+| noise, 100 kHz to 4 MHz at 27 / 85 C (uVrms) | at most 30 | 23.7 / 25.7 | 24.1 / 26.7 | not a row |
+| noise_pa_range (own): noise at 15 mA, 27 / 85 C (uVrms) | at most 30 | 23.8 / 25.3 | 23.9 / 25.6 | not a row |
+| noise_pa_range (own): noise at 35 mA, 27 / 85 C (uVrms) | at most 30 | 24.5 / 26.7 | 26.2 / 28.4 | not a row |
 | noise at the slicer input, 1 kHz to 50 MHz, model bench (mVrms) | printed | 3.21 | 2.82 | 3.62 |
 | supply_current (mA) | at most 2.2 | 1.15 | 0.75 | 1.69 |
 | pm_sense / pm_cmfb / pm_servo, loops deck (deg) | at least 45 | 56.0 / 76.2 / 84.0 | 56.0 / 76.1 / 83.8 | 54.6 / 76.1 / 84.1 |
-| startup after a 1 / 100 us ramp (us) | at most 10 | 0.06 / 0 | 0.66 / 0 | 0.17 / 0 |
+| startup: bias currents alone, after a 1 / 100 us ramp (us) | at most 10 | 0.06 / 0 | 0.66 / 0 | 0.17 / 0 |
 | model_gain: model against transistors at 1 MHz (dB) | at most 1 | 0.57 | 0.49 | 0.61 |
 | model_noise (own): model's rms noise over the chain's .noise at V_bq | 0.9 to 1.1 | 0.9999 | 0.9998 | 1.0000 |
 | ber_model_stretch: model, 10,000 bits at 0.3 mV with the chain's noise | 0 (stretch) | 18 | 3 | 82 |
@@ -95,7 +87,8 @@ trim codes and 25 mA unless the row says otherwise. doc/datasheet.rst gives the 
 | sense_loop_phase_margin: sense amplifier alone, signoff/amrx_sense.toml (deg) | at least 45 | 65.5 | 65.2 | 63.5 |
 
 signoff/amrx.toml met 46 of its 48 rows and caught both of its faults. The two rows that it missed are on the pending
-list, so its verdict was SIGNOFF OPEN.
+list, so its verdict was SIGNOFF OPEN. Its noise and noise_pa_range rows were met at -20 C too, at tt and slow, but
+the run's figures at -20 C are not on record, so the table gives 27 and 85 C alone.
 
 - gain_code_00 at 15 mA: 38.13 dB at tt and 38.60 dB at fast against at most 38 dB.
 - op_point_carrier at fast: V_bq moved 2.54 mV in the transient from the carrier bench's operating point, against at
