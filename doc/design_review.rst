@@ -353,7 +353,7 @@ fix column of a later row gives none, the finding is open.
      - README section 2.1, datasheet
    * - G1
      - Chain runs off the benches' conditions: carrier-on figures hold for
-       one pattern; slow PA current changes and power-up delay data; six
+       one pattern; slow PA current changes and power-up delay data; eleven
        fields were empty.
      - minor
      - Stated in README and datasheet.
